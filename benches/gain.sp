@@ -1,0 +1,25 @@
+paua-mixer conversion gain, single tone
+* ---------------------------------------------------------------------------
+* gain.sp  conversion gain at 15 MHz, normal mode
+* ---------------------------------------------------------------------------
+.include cells/paua_mixer.spice
+.include benches/lib/baluns.inc
+.include benches/lib/register.inc
+.include benches/lib/gain_code.inc
+.include benches/lib/rf_source.inc
+.include benches/lib/lo_source.inc
+.include benches/lib/pins.inc
+.include benches/lib/reset_normal.inc
+.param arf2=0
+
+Xdut vdda 0 vddd rfp rfn lop lon ifp ifn g0 g1 g2 g3 inj_l det_l bias_l test
++ paua_mixer
+
+.control
+set noaskquit
+option method=gear reltol=1e-4 vntol=1n
+save v(ifp) v(ifn)
+tran 25p 600n 0 25p
+write gain.raw v(ifp) v(ifn)
+.endc
+.end

@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# gain_post.py  single-tone conversion gain
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from paua.rawfile import read_raw                            # noqa: E402
+from paua.spectrum import db, resample, source_amplitude, tone_amplitudes  # noqa: E402
+
+PERIOD = 200e-9
+START = 400e-9
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    plot = read_raw(folder / "gain.raw")[0]
+    window = resample(plot["time"], plot["v(ifp)"] - plot["v(ifn)"],
+                      START, PERIOD)
+    tone = tone_amplitudes(window, PERIOD, [15e6])[0]
+    print(f"gain_db = {db(tone / source_amplitude(-25.0)):.2f}")
+
+
+if __name__ == "__main__":
+    main()

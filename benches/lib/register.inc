@@ -1,0 +1,30 @@
+* ---------------------------------------------------------------------------
+* register.inc  tcr model and its VDDD output cells
+* ---------------------------------------------------------------------------
+
+* The Icarus model of rtl/tcr.sv runs inside d_cosim. Its outputs leave
+* through inverter pairs on VDDD, as the register's own output cells do, so
+* they fall to 0 V when VDDD is absent.
+.subckt tcr_model VDDD VSSD SCK SDI SLD RSTN SDO INJ_OFF_L MON_DET_L MON_BIAS_L
+
+.model tcr_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd}
++ rise_delay=50p fall_delay=50p)
+.model tcr_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2}
++ t_rise=200p t_fall=200p)
+.model tcr_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tcr_cosim.vvp"]
+Ain  [SCK SDI SLD RSTN] [dsck dsdi dsld drst] tcr_in
+Areg [dsck dsdi dsld drst] [dsdo dinj ddet dbias] tcr_cosim
+Aout [dsdo dinj ddet dbias] [asdo ainj adet abias] tcr_out
+Xo1 VDDD VSSD asdo  SDO       tcr_cell
+Xo2 VDDD VSSD ainj  INJ_OFF_L tcr_cell
+Xo3 VDDD VSSD adet  MON_DET_L tcr_cell
+Xo4 VDDD VSSD abias MON_BIAS_L tcr_cell
+.ends tcr_model
+
+* output cell, two lv inverters on VDDD
+.subckt tcr_cell VDDD VSSD A Y
+XMn1 m A VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u
+XMp1 m A VDDD VDDD sg13_lv_pmos w=1u l=0.13u
+XMn2 Y m VSSD VSSD sg13_lv_nmos w=1u l=0.13u
+XMp2 Y m VDDD VDDD sg13_lv_pmos w=2u l=0.13u
+.ends tcr_cell

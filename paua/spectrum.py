@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# spectrum.py  tone levels, IMD3 and suppression over one period
+# ----------------------------------------------------------------------------
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def resample(time, signal, start, period, points=8192):
+    """The signal on a uniform grid over exactly one period from start."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 4 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time axis is short or not increasing")
+    stop = start + period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasurementError(
+            f"window {start:.4g} to {stop:.4g} s outside the run "
+            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 256:
+        raise MeasurementError("too few simulated points in the window")
+    grid = start + period * np.arange(points) / points
+    return CubicSpline(time, signal)(grid)
+
+
+def tone_amplitudes(samples, period, frequencies):
+    """Peak amplitude of each frequency, each on its own FFT bin."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.fft.rfft(samples) / samples.size
+    amplitudes = []
+    for frequency in frequencies:
+        cycles = frequency * period
+        index = int(round(cycles))
+        if abs(cycles - index) > 1e-6 or index < 1 or index >= spectrum.size:
+            raise MeasurementError(
+                f"{frequency:.6g} Hz is not on a bin of a {period:.4g} s period")
+        amplitudes.append(2 * abs(spectrum[index]))
+    return np.array(amplitudes)
+
+
+def db(ratio):
+    return 20 * np.log10(ratio)
+
+
+def imd3_dbc(samples, period, f1, f2):
+    """IMD3 products relative to their neighbouring tones, in dBc.
+
+    The lower product 2 f1 - f2 is taken against the tone at f1 and the upper
+    2 f2 - f1 against f2, whichever order the tones are given in.
+    """
+    low, high = sorted((f1, f2))
+    tone_low, tone_high, product_low, product_high = tone_amplitudes(
+        samples, period, [low, high, 2 * low - high, 2 * high - low])
+    if min(tone_low, tone_high) <= 0:
+        raise MeasurementError("a wanted tone is absent")
+    return {"tone_low": tone_low, "tone_high": tone_high,
+            "imd3_low_dbc": db(product_low / tone_low),
+            "imd3_high_dbc": db(product_high / tone_high)}
+
+
+def suppression_db(off, on):
+    """IMD3 off minus on for each product, and the worse of the two."""
+    low = off["imd3_low_dbc"] - on["imd3_low_dbc"]
+    high = off["imd3_high_dbc"] - on["imd3_high_dbc"]
+    return low, high, min(low, high)
+
+
+def source_amplitude(dbm):
+    """Open-circuit peak voltage of a 50 ohm source of this available power."""
+    return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))

@@ -1,0 +1,132 @@
+# ----------------------------------------------------------------------------
+# test_spectrum.py  raw reader and IMD3 measurement
+# ----------------------------------------------------------------------------
+
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+from paua.rawfile import RawFileError, read_raw, write_raw
+from paua.spectrum import (MeasurementError, imd3_dbc, resample,
+                           suppression_db, tone_amplitudes)
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def load(name):
+    return json.loads((CASES / name).read_text())
+
+
+def synthesise(case, seed=7):
+    """A two-tone waveform on an uneven time grid, as a simulator writes it."""
+    rng = np.random.default_rng(seed)
+    stop = case["start"] + case["period"]
+    steps = rng.uniform(0.3, 1.0, case["points"])
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time *= stop / time[-1]
+    signal = np.zeros_like(time)
+    tones = {f: a for f, a, _ in case["tones"]}
+    for frequency, amplitude, phase in case["tones"] + case["spurs"]:
+        signal += amplitude * np.cos(2 * np.pi * frequency * time + phase)
+    low, high = sorted(tones)
+    for frequency, level_dbc, phase in case["products"]:
+        neighbour = tones[low] if frequency < low else tones[high]
+        amplitude = neighbour * 10 ** (level_dbc / 20)
+        signal += amplitude * np.cos(2 * np.pi * frequency * time + phase)
+    return time, signal
+
+
+def measure(time, signal, case, order=(0, 1)):
+    window = resample(time, signal, case["start"], case["period"])
+    f1, f2 = (case["tones"][k][0] for k in order)
+    return imd3_dbc(window, case["period"], f1, f2)
+
+
+# ----------------------------------------------------------------------------
+# known IMD3
+# ----------------------------------------------------------------------------
+
+def test_known_imd3_levels(tmp_path):
+    case = load("twotone_known.json")
+    time, signal = synthesise(case)
+    path = tmp_path / "known.raw"
+    write_raw(path, "known", ["time", "v(if)"], [time, signal])
+    plot = read_raw(path)[0]
+    result = measure(plot["time"], plot["v(if)"], case)
+    expect = case["expect"]
+    assert result["imd3_low_dbc"] == pytest.approx(
+        expect["imd3_low_dbc"], abs=expect["tolerance_db"])
+    assert result["imd3_high_dbc"] == pytest.approx(
+        expect["imd3_high_dbc"], abs=expect["tolerance_db"])
+    assert result["tone_low"] == pytest.approx(0.110, rel=1e-3)
+
+
+def test_suppression_sign_and_worst():
+    off = {"imd3_low_dbc": -66.0, "imd3_high_dbc": -68.0}
+    on = {"imd3_low_dbc": -84.0, "imd3_high_dbc": -79.0}
+    low, high, worst = suppression_db(off, on)
+    assert (low, high, worst) == (18.0, 11.0, 11.0)
+    assert suppression_db(on, off)[2] == -18.0
+
+
+def test_amplitude_is_peak_not_rms():
+    period = 200e-9
+    grid = period * np.arange(4096) / 4096
+    samples = 0.05 * np.sin(2 * np.pi * 15e6 * grid)
+    assert tone_amplitudes(samples, period, [15e6])[0] == pytest.approx(0.05)
+
+
+# ----------------------------------------------------------------------------
+# tones in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unequal_tones_either_order(order):
+    case = load("tones_both_orders.json")
+    time, signal = synthesise(case)
+    result = measure(time, signal, case, order)
+    expect = case["expect"]
+    assert result["imd3_low_dbc"] == pytest.approx(
+        expect["imd3_low_dbc"], abs=expect["tolerance_db"])
+    assert result["imd3_high_dbc"] == pytest.approx(
+        expect["imd3_high_dbc"], abs=expect["tolerance_db"])
+    assert result["tone_low"] == pytest.approx(0.120, rel=1e-3)
+    assert result["tone_high"] == pytest.approx(0.040, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# broken inputs
+# ----------------------------------------------------------------------------
+
+def test_truncated_raw_fails(tmp_path):
+    case = load("truncated_raw.json")
+    time, signal = synthesise(case)
+    path = tmp_path / "whole.raw"
+    write_raw(path, "cut", ["time", "v(if)"], [time, signal])
+    blob = path.read_bytes()
+    assert len(blob) > case["truncate_bytes"]
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(blob[:case["truncate_bytes"]])
+    with pytest.raises(RawFileError, match="truncated"):
+        read_raw(cut)
+
+
+def test_garbled_header_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: x\nPlotname: t\nFlags: real\nNo. Variables: two\n"
+                     b"No. Points: 3\nVariables:\nBinary:\n" + bytes(48))
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 300e-9, 2000)
+    with pytest.raises(MeasurementError):
+        resample(time, np.zeros_like(time), 200e-9, 200e-9)
+
+
+def test_tone_off_bin_fails():
+    with pytest.raises(MeasurementError):
+        tone_amplitudes(np.zeros(1024), 200e-9, [12e6])
