@@ -17,3 +17,15 @@ $(BUILD)/tcr_cosim.vvp: rtl/tcr.sv rtl/tcr_cosim.sv
 
 clean:
 	rm -rf $(BUILD)
+
+# gain-code search at typical, rewrites benches/lib/gain_code.inc
+trim: rtl
+	python3 tools/trim.py
+
+# two-tone case at half the step and a tenth of the tolerance
+floor: rtl
+	python3 tools/floor.py
+
+# project tests
+test: rtl
+	python3 -m pytest -q tests

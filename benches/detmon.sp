@@ -8,6 +8,7 @@ paua-mixer detector-monitor step at the TEST pin
 .include benches/lib/gain_code.inc
 .include benches/lib/lo_source.inc
 .include benches/lib/pins.inc
+.include benches/lib/supplies.inc
 
 * The tone is stepped within one run because the register model cannot
 * restart. The LO is off, since the detector does not see it, so the run

@@ -9,6 +9,7 @@ paua-mixer conversion gain, single tone
 .include benches/lib/rf_source.inc
 .include benches/lib/lo_source.inc
 .include benches/lib/pins.inc
+.include benches/lib/supplies.inc
 .include benches/lib/reset_normal.inc
 .param arf2=0
 

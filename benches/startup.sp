@@ -4,6 +4,7 @@ bias_cgm start-up settling for a 1 us and a 100 us VDDA ramp
 * ---------------------------------------------------------------------------
 
 .include benches/lib/bias_loads.inc
+.include cells/paua_mixer.spice
 .include cells/bias_cgm.spice
 
 .option method=gear reltol=1e-4

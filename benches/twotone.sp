@@ -9,6 +9,7 @@ paua-mixer two-tone case, injection off then normal
 .include benches/lib/rf_source.inc
 .include benches/lib/lo_source.inc
 .include benches/lib/pins.inc
+.include benches/lib/supplies.inc
 
 * device under test
 Xdut vdda 0 vddd rfp rfn lop lon ifp ifn g0 g1 g2 g3 inj_l det_l bias_l test

@@ -20,9 +20,3 @@ Rg0 g0s g0 1k
 Rg1 g1s g1 1k
 Rg2 g2s g2 1k
 Rg3 g3s g3 1k
-
-* supplies, each through 0.5 ohm of package and wiring
-Vdda vdda_s 0 {vdd}
-Rdda vdda_s vdda 0.5
-Vddd vddd_s 0 {vddd}
-Rddd vddd_s vddd 0.5

@@ -4,16 +4,17 @@
 
 * The Icarus model of rtl/tcr.sv runs inside d_cosim. Its outputs leave
 * through inverter pairs on VDDD, as the register's own output cells do, so
-* they fall to 0 V when VDDD is absent.
+* they fall to 0 V when VDDD is absent. The input bridges switch at VDDD/2
+* with no undefined band, because an X on SCK would clock the model twice.
 .subckt tcr_model VDDD VSSD SCK SDI SLD RSTN SDO INJ_OFF_L MON_DET_L MON_BIAS_L
 
-.model tcr_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd}
+.model tcr_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd}
 + rise_delay=50p fall_delay=50p)
 .model tcr_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=200p t_fall=200p)
 .model tcr_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tcr_cosim.vvp"]
-Ain  [SCK SDI SLD RSTN] [dsck dsdi dsld drst] tcr_in
-Areg [dsck dsdi dsld drst] [dsdo dinj ddet dbias] tcr_cosim
+Ain  [SCK SDI SLD RSTN VDDD] [dsck dsdi dsld drst dvok] tcr_in
+Areg [dsck dsdi dsld drst dvok] [dsdo dinj ddet dbias] tcr_cosim
 Aout [dsdo dinj ddet dbias] [asdo ainj adet abias] tcr_out
 Xo1 VDDD VSSD asdo  SDO       tcr_cell
 Xo2 VDDD VSSD ainj  INJ_OFF_L tcr_cell

@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# buf_twotone_post.py  IF buffer IMD3 and gain
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from paua.rawfile import read_raw                    # noqa: E402
+from paua.spectrum import db, imd3_dbc, resample     # noqa: E402
+
+PERIOD = 200e-9
+START = 1200e-9
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    plot = read_raw(folder / "buf_twotone.raw")[0]
+    time = plot["time"]
+    output = imd3_dbc(resample(time, plot["v(ifp)"] - plot["v(ifn)"],
+                               START, PERIOD), PERIOD, 15e6, 25e6)
+    source = imd3_dbc(resample(time, plot["v(outa)"] - plot["v(outb)"],
+                               START, PERIOD), PERIOD, 15e6, 25e6)
+    worst = max(output["imd3_low_dbc"], output["imd3_high_dbc"])
+    print(f"buf_imd3_dbc = {worst:.2f}")
+    print(f"buf_gain_db = {db(output['tone_low'] / source['tone_low']):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,161 @@
+* ---------------------------------------------------------------------------
+* inj_amp.spice  difference-frequency injection amplifier
+* ---------------------------------------------------------------------------
+
+* VGRF is the op-amp output and VFB its feedback sense. The top level joins
+* them at the RF gate network, and keeping them apart lets the stability bench
+* break the loop at that point.
+*
+* GAIN[3:0] and INJ_OFF are static VDDA-level inputs. A pin is read high at
+* 0.7 VDDA or above and low at 0.3 VDDA or below.
+*
+* MOS junction areas and perimeters (as, ad, ps, pd) are left unset so the
+* model computes them from w and ng.
+*
+* The PMOS switch wells sit on VFB, which is at the switch DC level. With the
+* wells on VDDA the body effect left the switches nearly off at ss, 1.6 V,
+* -20 C, and the path lost 17 degrees there.
+.subckt inj_amp VDDA VSSA DET VREF INJ_OFF G0 G1 G2 G3 VBN VGRF VFB
+
+* ---------------------------------------------------------------------------
+* Control inputs
+* ---------------------------------------------------------------------------
+* Every pin passes three inverters. The first has long devices to limit its
+* crowbar current at a threshold level, and the other two restore the rails
+* for the switch gates (_t true, _c complement).
+XIN0      inj_n   INJ_OFF VSSA   VSSA   sg13_hv_nmos w=1u   l=1u   ng=1  $ input stage, long for low crowbar
+XIP0      inj_n   INJ_OFF VDDA   VDDA   sg13_hv_pmos w=2u   l=1u   ng=1  $ 2x n width centres the threshold
+XIN1      inj_t   inj_n   VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XIP1      inj_t   inj_n   VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+XIN2      inj_c   inj_t   VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XIP2      inj_c   inj_t   VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+
+XGN00     g0_n    G0      VSSA   VSSA   sg13_hv_nmos w=1u   l=1u   ng=1  $ input stage, long for low crowbar
+XGP00     g0_n    G0      VDDA   VDDA   sg13_hv_pmos w=2u   l=1u   ng=1  $ 2x n width centres the threshold
+XGN01     g0_t    g0_n    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP01     g0_t    g0_n    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+XGN02     g0_c    g0_t    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP02     g0_c    g0_t    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+
+XGN10     g1_n    G1      VSSA   VSSA   sg13_hv_nmos w=1u   l=1u   ng=1  $ input stage, long for low crowbar
+XGP10     g1_n    G1      VDDA   VDDA   sg13_hv_pmos w=2u   l=1u   ng=1  $ 2x n width centres the threshold
+XGN11     g1_t    g1_n    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP11     g1_t    g1_n    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+XGN12     g1_c    g1_t    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP12     g1_c    g1_t    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+
+XGN20     g2_n    G2      VSSA   VSSA   sg13_hv_nmos w=1u   l=1u   ng=1  $ input stage, long for low crowbar
+XGP20     g2_n    G2      VDDA   VDDA   sg13_hv_pmos w=2u   l=1u   ng=1  $ 2x n width centres the threshold
+XGN21     g2_t    g2_n    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP21     g2_t    g2_n    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+XGN22     g2_c    g2_t    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP22     g2_c    g2_t    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+
+XGN30     g3_n    G3      VSSA   VSSA   sg13_hv_nmos w=1u   l=1u   ng=1  $ input stage, long for low crowbar
+XGP30     g3_n    G3      VDDA   VDDA   sg13_hv_pmos w=2u   l=1u   ng=1  $ 2x n width centres the threshold
+XGN31     g3_t    g3_n    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP31     g3_t    g3_n    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+XGN32     g3_c    g3_t    VSSA   VSSA   sg13_hv_nmos w=1u   l=0.45u ng=1 $ minimum restoring stage
+XGP32     g3_c    g3_t    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minimum restoring stage
+
+* ---------------------------------------------------------------------------
+* Input coupling and injection-off switch
+* ---------------------------------------------------------------------------
+XCac      sig_ac  DET     cap_cmim w=63.2u l=63.2u                    $ 6 pF, 190 kHz corner on 140 kohm
+
+* series switch
+XSON      sig_ac  inj_c   sig_in VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ under 3 % of the 140 kohm network
+XSOP      sig_ac  inj_t   sig_in VFB    sg13_hv_pmos w=20u  l=0.45u ng=2  $ under 3 % of the 140 kohm network
+* The tie switch holds the amplifier side at VFB, which is the VREF level
+* plus the op-amp offset. A tie to VREF itself would drive offset/140 kohm
+* through the VREF filter resistor and move VGRF by a fraction of the offset.
+XSTN      sig_in  inj_t   VFB    VSSA   sg13_hv_nmos w=10u  l=0.45u ng=1  $ no signal current, 10u is enough
+XSTP      sig_in  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ no signal current, 10u is enough
+
+* ---------------------------------------------------------------------------
+* Lead network
+* ---------------------------------------------------------------------------
+* Ra with Ca puts a zero near 17 MHz, Rb keeps the pole above 100 MHz.
+* Both are the detector roll-off types, so the lead tracks its lag.
+XRa       sig_in  lead    VSSA   rppd w=0.5u l=233.3u                  $ 120 kohm, narrow for low parasitic C
+XCa       sig_in  lead    cap_cmim w=7.19u l=7.19u                    $ 78 fF, sets the 10 MHz phase
+XRb       lead    leg_com VSSA   rppd w=0.5u l=28.92u                  $ 15 kohm
+
+* ---------------------------------------------------------------------------
+* Gain code legs
+* ---------------------------------------------------------------------------
+* A leg whose bit is low returns to VFB instead of the summing node. Its
+* current then depends on the output, which gives a code-dependent feedback
+* term and near-equal dB steps. Every leg switch is sized in proportion to
+* the leg conductance (unit 90 kohm), so the ratios hold over corners.
+XRL       leg_com leg_f   VSSA   rppd w=1u l=22.94u                    $ 15 units, 6.0 kohm, always on
+XRL0      leg_com leg_0   VSSA   rppd w=1u l=173.8u                    $ 2 units, 45 kohm
+XRL1      leg_com leg_1   VSSA   rppd w=1u l=86.79u                    $ 4 units, 22.5 kohm
+XRL2      leg_com leg_2   VSSA   rppd w=1u l=43.26u                    $ 8 units, 11.25 kohm
+XRL3      leg_com leg_3   VSSA   rppd w=1u l=21.49u                    $ 16 units, 5.625 kohm
+
+* always-on dummy of the fixed leg
+XLFN      leg_f   VDDA    vin_n  VSSA   sg13_hv_nmos w=37.5u l=0.45u ng=4 $ 15/16 of the bit 3 switch
+XLFP      leg_f   VSSA    vin_n  VFB    sg13_hv_pmos w=37.5u l=0.45u ng=4 $ 15/16 of the bit 3 switch
+
+XL0XN     leg_0   g0_t    vin_n  VSSA   sg13_hv_nmos w=5u   l=0.45u ng=1  $ 2 units
+XL0XP     leg_0   g0_c    vin_n  VFB    sg13_hv_pmos w=5u   l=0.45u ng=1  $ 2 units
+XL0FN     leg_0   g0_c    VFB    VSSA   sg13_hv_nmos w=5u   l=0.45u ng=1  $ 2 units
+XL0FP     leg_0   g0_t    VFB    VFB    sg13_hv_pmos w=5u   l=0.45u ng=1  $ 2 units
+
+XL1XN     leg_1   g1_t    vin_n  VSSA   sg13_hv_nmos w=10u  l=0.45u ng=1  $ 4 units
+XL1XP     leg_1   g1_c    vin_n  VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ 4 units
+XL1FN     leg_1   g1_c    VFB    VSSA   sg13_hv_nmos w=10u  l=0.45u ng=1  $ 4 units
+XL1FP     leg_1   g1_t    VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ 4 units
+
+XL2XN     leg_2   g2_t    vin_n  VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ 8 units
+XL2XP     leg_2   g2_c    vin_n  VFB    sg13_hv_pmos w=20u  l=0.45u ng=2  $ 8 units
+XL2FN     leg_2   g2_c    VFB    VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ 8 units
+XL2FP     leg_2   g2_t    VFB    VFB    sg13_hv_pmos w=20u  l=0.45u ng=2  $ 8 units
+
+XL3XN     leg_3   g3_t    vin_n  VSSA   sg13_hv_nmos w=40u  l=0.45u ng=4  $ 16 units
+XL3XP     leg_3   g3_c    vin_n  VFB    sg13_hv_pmos w=40u  l=0.45u ng=4  $ 16 units
+XL3FN     leg_3   g3_c    VFB    VSSA   sg13_hv_nmos w=40u  l=0.45u ng=4  $ 16 units
+XL3FP     leg_3   g3_t    VFB    VFB    sg13_hv_pmos w=40u  l=0.45u ng=4  $ 16 units
+
+* feedback resistor, sets the nominal gain with Ra and Rb
+XRf       VFB     vin_n   VSSA   rppd w=1u l=84.7u                     $ 22 kohm, -0.08 at code 8
+
+* ---------------------------------------------------------------------------
+* Op-amp bias
+* ---------------------------------------------------------------------------
+* The tail needs a Vdsat under 80 mV, so it mirrors a wide local diode
+* instead of the VBN unit.
+XMB1      pbias   VBN     VSSA   VSSA   sg13_hv_nmos w=5u   l=2u   ng=1  $ VBN unit, 20 uA
+XMB2      pbias   pbias   VDDA   VDDA   sg13_hv_pmos w=10u  l=2u   ng=1  $ diode for 20 uA
+XMB3      nbias   pbias   VDDA   VDDA   sg13_hv_pmos w=10u  l=2u   ng=1  $ 20 uA into the tail diode
+XMB4      nbias   nbias   VSSA   VSSA   sg13_hv_nmos w=40u  l=0.5u ng=4  $ wide diode, low Vdsat
+XMT       tail    nbias   VSSA   VSSA   sg13_hv_nmos w=120u l=0.5u ng=12 $ 3x diode, 60 uA tail
+
+* ---------------------------------------------------------------------------
+* Op-amp first stage
+* ---------------------------------------------------------------------------
+* vin_n drives the diode side so the stage inverts from the summing node
+XM1       d1      vin_n   tail   VSSA   sg13_hv_nmos w=200u l=0.5u ng=20 $ weak inversion at 30 uA
+XM2       d2      VREF    tail   VSSA   sg13_hv_nmos w=200u l=0.5u ng=20 $ weak inversion at 30 uA
+XM3       d1      d1      VDDA   VDDA   sg13_hv_pmos w=6u   l=0.5u ng=1  $ mirror load, XM5 density at 30 uA
+XM4       d2      d1      VDDA   VDDA   sg13_hv_pmos w=6u   l=0.5u ng=1  $ mirror load, XM5 density at 30 uA
+
+* ---------------------------------------------------------------------------
+* Op-amp output stage
+* ---------------------------------------------------------------------------
+XM5       VGRF    d2      VDDA   VDDA   sg13_hv_pmos w=200u l=0.5u ng=20 $ 1 mA, density of XM3
+XM6       VGRF    VBN     VSSA   VSSA   sg13_hv_nmos w=250u l=2u   ng=10 $ 50 VBN units, 1 mA
+XRz       d2      comp    VSSA   rppd w=2u l=26u                       $ 3.4 kohm, zero below the output pole
+XCc       comp    VGRF    cap_cmim w=43u l=43u                        $ 2.8 pF Miller, 70 deg in the gate load
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+Cw_vgrf   VGRF    VSSA    50f   $ wire estimate
+Cw_vfb    VFB     VSSA    30f   $ wire estimate
+Cw_vin_n  vin_n   VSSA    20f   $ wire estimate
+Cw_sig_in sig_in  VSSA    20f   $ wire estimate
+Cw_legcom leg_com VSSA    20f   $ wire estimate
+
+.ends inj_amp

@@ -1,0 +1,94 @@
+==================================
+paua-mixer design notes
+==================================
+
+Each note records a design failure met while building the circuit, its
+cause and its fix. Figures name the run that gave them.
+
+1. Blocks
+=========
+
+1.1 IF buffer gain and linearity
+--------------------------------
+
+The first buffer used NMOS common-source stages (w=30u, 0.2 mA, 2.5 kohm
+rppd degeneration). Its block bench gave -5.3 dB of gain and -76 dBc of
+IMD3 at 40 mV per side per tone (block bench at tt_1v80_27C). The source sat
+0.45 V above the substrate, so body effect cut the loop gain of the
+degeneration to about 1.3. The stages are now PMOS with their n-wells tied to
+their sources, 180 um wide so they run in moderate inversion. The same bench
+then gave +0.6 dB and -73.5 dBc at typical.
+
+1.2 Unsettled coupling read as IMD3
+-----------------------------------
+
+The same bench first read -62 dBc at 5 MHz and -78 dBc at 35 MHz. The lower
+product was a decaying step of the buffer's input coupling (95 ns time
+constant) that leaked into the 5 MHz bin, not distortion. Windows now open
+after the couplings have settled, and the two-tone bench turns injection off
+first so that the detector's DC shift is absorbed before the first window.
+
+1.3 Detector conversion below the plan
+--------------------------------------
+
+The detector pair (w=10u each, 19 uA, Rd 14 kohm) gave a 1.1 mV shift for a
+-30 dBm tone against the planned 2 mV (block bench at tt_1v80_27C, 10.4 mV
+peak per gate). Near threshold Kd/Id of the hv device is about 80 /V^2,
+below the square-law value that the plan assumed. kdet is therefore near
+20 /V instead of 40 /V, and the injection amplifier's feedback resistor is
+scaled to make up the path gain.
+
+1.4 Bias, start-up and replicas
+-------------------------------
+
+A unit VBN sink under the unit VBP diode left triode at 1.6 V, ss, -20 C
+(VBP 0.26 V). The sink is now a wide device mirrored from its own wide diode
+(88 mV margin there). The VGLO drop was first an rppd resistor, whose
+temperature coefficient against a current that rises 1.45 times put the VGLO
+source close to triode at ss, 85 C. The drop is now rsil, which scales as
+1/(K R) like the core drop. Without its kick device the beta multiplier
+stays at zero current for both ramps.
+
+1.5 Injection amplifier
+-----------------------
+
+Gain switches in series with the 1.5 kohm feedback resistor were impossible,
+because a transmission gate near VREF is 7.5 to 16 kohm. The code moved to
+the input legs, each switching between the summing node and VFB so that the
+impedance seen by the lead network does not change with code. Injection-off
+first tied the amplifier side to VREF, and the op-amp offset through the
+140 kohm network moved VREF through its filter (VGRF shift 0.36 mV). It now
+ties to VFB (0.2 uV). The first Miller zero resistor (300 ohm) left 31
+degrees of margin in the gate load; 3.4 kohm with 2.8 pF gives 75 degrees.
+Body effect left the PMOS leg switches nearly off at ss, 1.6 V, -20 C, which
+cost 17 degrees of path phase. Their wells now sit on VFB. Some codes found
+a dead operating point where the kit resistors saturated in the first Newton
+steps, so the benches give node sets near VREF.
+
+2. Benches and tools
+====================
+
+2.1 Register model
+------------------
+
+ngspice's d_cosim lists a vector MSB first, so the first bench loaded the
+register with its pins reversed. The wrapper rtl/tcr_cosim.sv now maps
+[sck sdi sld rst_n vddd_ok] onto the vector in that order. A d_cosim
+instance cannot restart after reset, so every bench runs one transient, and
+detmon steps its tone within that run.
+
+2.2 Sources starting at their peak
+----------------------------------
+
+Cosine sources put their peak into the operating point, so the baluns'
+inductors started with a DC current of several mA that rang for tens of
+nanoseconds. The sources are now sines that start at 0 V.
+
+2.3 Register clocked twice
+--------------------------
+
+The first two-tone run loaded mode 11 (bias monitor) instead of 01, so the
+TEST gate pulled VREF down through its 100 kohm filter and the core lost its
+bias. The input bridges had an undefined band between 0.3 and 0.7 VDDD, and
+each SCK edge went 0 to X to 1, which Verilog takes as two rising edges.
+The bridges now switch at VDDD/2 with no band.

@@ -1,0 +1,135 @@
+==========================================
+paua-mixer design review findings
+==========================================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+The table below keeps each finding with its failing case, its severity, the
+fix and the test or run that covers it. A covering run that is not built yet
+is named as pending, and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - RF pins sit at 0 V through the balun, so detector gates at 0 V leave
+       the pair off and DET flat.
+     - high
+     - det_sq has its own MIM coupling and rppd gate bias from VBD, a replica
+       near threshold; sources on VSSA.
+     - detmon at every corner, which also prints the detector idle current
+       (det_idle_ua).
+   * - R2
+     - Buffer IMD3 near -75 dBc at gm RS = 3, in phase with the core's, caps
+       suppression at 9 to 11 dB.
+     - high
+     - PMOS common-source stages with their n-wells on their sources (no body
+       effect), gain kept near 0 dB.
+     - tests/test_blocks.py runs the buffer alone at 40 mV per side per tone
+       and compares its IMD3 with the core's. The model's b3 term is pending
+       with the model.
+   * - R3
+     - VGRF drives about 11 pF behind 70 ohm, phase margin near 40 degrees.
+     - high
+     - The amplifier is loaded by the real gate network in its bench; VGRF
+       and its feedback sense VFB are separate ports so the loop can be
+       broken at the load.
+     - stab (amp_pm) at every corner and all 16 codes.
+   * - R4
+     - Amplifier inputs at VREF near 1.0 V at ss, 1.6 V, -20 C leave a normal
+       NMOS tail in triode.
+     - high
+     - Input pair chosen for the low common mode (see the inj_amp cell).
+     - stab at ss_1v60_m20C prints tail_vds_margin_v.
+   * - R5
+     - With VDDA up and VDDD absent, a cross-coupled shifter has both
+       pull-downs off and its output is undefined.
+     - high
+     - Outputs active high (all-zero is normal). A VDDD-absent detector in
+       tmux holds every shifter output low while VDDD is down.
+     - tests/test_powerup.py: VDDD held at 0 V, and VDDD ramped after VDDA
+       with the register woken in 01 and RSTN low.
+   * - R6
+     - Shifters at ss, -20 C with VDDA 2.0 V and VDDD 1.08 V need a strength
+       ratio of 27.
+     - medium
+     - Input NMOS w=4u l=0.45u against PMOS loads w=0.5u l=1u.
+     - Crossing run of tmux, recorded in doc/design_notes.rst.
+   * - R7
+     - Detector, gate network and amplifier lags add to about 9 degrees at
+       10 MHz; early corners hid the rsil spread.
+     - medium
+     - Lead zero of rppd and MIM in the amplifier's input network; locked
+       corners reach 5.1 and 9.4 ohm/sq.
+     - imd3_supp at every corner.
+   * - R8
+     - FFT floor and tolerances unbudgeted; default reltol hides IMD3 near
+       9 uV.
+     - medium
+     - reltol 1e-5, vntol 1 nV, 25 ps maximum step; every tone on a bin of
+       the 200 ns period.
+     - make floor, result in doc/design_notes.rst.
+   * - R9
+     - Gate branches and detector add 0.4 pF across 200 ohm, costing 1.5 dB.
+     - medium
+     - Input budget 1.5 dB, bench baluns resonate the pin capacitance.
+     - gain and mix_gain at every corner.
+   * - R10
+     - Constant-gm currents reach 1.6 times typical at low-R slow corners.
+     - medium
+     - Fourth corner ss_1v60_85C, headroom budgeted there.
+     - every row at ss_1v60_85C.
+
+2. Findings of the second review
+================================
+
+The cases below were found later by reading the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ff, -20 C with high-R rsil gives KR near 1.39: RF overdrive falls to
+       0.14 V and untracked detector gain rises 39 %, so suppression with
+       the typical code may fall under 8 dB. No CI corner reaches it.
+     - high
+     - Run as its own row at that crossing with the typical code.
+     - Row imd3_supp_ff_cold_high_r of signoff/paua.toml.
+   * - S2
+     - Only the tester drives the serial port. If the mode flops wake in 01
+       and nothing resets them, injection stays off.
+     - high
+     - Both registers of tcr reset asynchronously on RSTN low; RSTN is held
+       low whenever the tester is not in use.
+     - tests/test_powerup.py wakes the model in 01 with SCK idle.
+   * - S3
+     - GAIN[3:0] have no stated level; a 1.2 V drive leaves an NMOS switch
+       near VREF off and an hv inverter half on.
+     - high
+     - GAIN[3:0] are static VDDA-level inputs with the thresholds given in
+       the inj_amp cell, and switch transmission gates.
+     - The inj_amp path bench drives the pins at their threshold limits.
+   * - S4
+     - The serial format is open, so a tester sending MSB first to an LSB
+       first register selects detector-monitor for injection-off.
+     - medium
+     - Format fixed: MSB first, SDI sampled on rising SCK, mode loaded on
+       the rising edge of SLD, which is a strobe of its own and works with
+       SCK stopped.
+     - Benches load the register from that timing; the cocotb register
+       bench is pending.
