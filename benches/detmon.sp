@@ -12,11 +12,12 @@ paua-mixer detector-monitor step at the TEST pin
 
 * The tone is stepped within one run because the register model cannot
 * restart. The LO is off, since the detector does not see it, so the run
-* may take long steps while TEST settles after its gate closes.
+* may take long steps while TEST settles after its gate closes. The post
+* script takes each level's final value from the settling of TEST.
 .param vlo=0
 .param a30={2*sqrt(2*50*1e-3*10**(-30/10))}
 .param a20={2*sqrt(2*50*1e-3*10**(-20/10))}
-Vamp amp 0 pwl(0 0 2000n 0 2002n {a30} 2900n {a30} 2902n {a20})
+Vamp amp 0 pwl(0 0 2000n 0 2002n {a30} 2600n {a30} 2602n {a20})
 Bstep rfstep 0 V = v(amp) * cos(2 * 3.14159265358979 * 900e6 * time)
 Rstep rfstep rfs 50
 Xrfbal rfs 0 rfp rfn balun_lattice rdiff=200 f0=905meg cpin=0.45p
@@ -39,23 +40,13 @@ Xreg vddd 0 sck sdi sld rst sdo inj_l det_l bias_l tcr_model
 
 .control
 set noaskquit
-option method=gear reltol=1e-5 vntol=1n abstol=1p
+option method=gear reltol=1e-4 vntol=1n abstol=1p
 save v(test) @n.xdut.xdet.xmp.nsg13_hv_nmos[ids] @n.xdut.xdet.xmn.nsg13_hv_nmos[ids]
-tran 50p 3800n 0 100p
-meas tran vnorf avg v(test) from=1800n to=2000n
-meas tran v30 avg v(test) from=2700n to=2900n
-meas tran v20 avg v(test) from=3600n to=3800n
+tran 50p 3200n 0 100p
+write detmon.raw v(test)
 meas tran idp avg @n.xdut.xdet.xmp.nsg13_hv_nmos[ids] from=1800n to=2000n
 meas tran idn avg @n.xdut.xdet.xmn.nsg13_hv_nmos[ids] from=1800n to=2000n
-let shift30 = vnorf - v30
-let shift20 = vnorf - v20
-let det_step_db = 20 * log10(shift20 / shift30)
 let det_idle_ua = (idp + idn) * 1e6
-let shift30_mv = shift30 * 1000
-let shift20_mv = shift20 * 1000
-echo "det_shift30_mv = $&shift30_mv"
-echo "det_shift20_mv = $&shift20_mv"
 echo "det_idle_ua = $&det_idle_ua"
-echo "det_step_db = $&det_step_db"
 .endc
 .end

@@ -13,7 +13,7 @@ from paua.rawfile import read_raw                        # noqa: E402
 from paua.spectrum import db, resample, tone_amplitudes  # noqa: E402
 
 PERIOD = 200e-9
-START = 200e-9
+START = 50e-9
 LO = 885e6
 
 

@@ -22,7 +22,7 @@ Xrfbal    rfs     0       rfp     rfn     balun_lattice rdiff=200 f0=905meg cpin
 Rlo       los     0       50
 Xlobal    los     0       lop     lon     balun_lattice rdiff=400 f0=885meg cpin=0.35p
 Xdet      vdda    0       rfp     rfn     vbd     det     det_sq
-Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    outa    outb    mix_core
+Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    vbp     outa    outb    mix_core
 Xbuf      vdda    0       outa    outb    vbn     ifp     ifn     if_buf
 Rifp      ifp     0       10k
 Rifn      ifn     0       10k

@@ -78,7 +78,7 @@ XSTP      sig_in  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ no s
 * Ra with Ca puts a zero near 17 MHz, Rb keeps the pole above 100 MHz.
 * Both are the detector roll-off types, so the lead tracks its lag.
 XRa       sig_in  lead    VSSA   rppd w=0.5u l=233.3u                  $ 120 kohm, narrow for low parasitic C
-XCa       sig_in  lead    cap_cmim w=7.19u l=7.19u                    $ 78 fF, sets the 10 MHz phase
+XCa       sig_in  lead    cap_cmim w=8.56u l=8.56u                    $ 110 fF, lead of about 10 degrees at 10 MHz
 XRb       lead    leg_com VSSA   rppd w=0.5u l=28.92u                  $ 15 kohm
 
 * ---------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 * MOS as, ad, ps and pd are left unset, so the model derives the junction
 * areas from w and ng.
 
-.subckt mix_core VDDA VSSA RFP RFN LOP LON VGRF VGLO OUTA OUTB
+.subckt mix_core VDDA VSSA RFP RFN LOP LON VGRF VGLO VBP OUTA OUTB
 
 * ---------------------------------------------------------------------------
 * Dual-gate cells
@@ -37,20 +37,26 @@ Xlo_nb  OUTB  glo_p   d_nb  VSSA  sg13_hv_nmos  w=192u  l=0.45u  ng=24  $ low Vo
 
 * One rsil row of 14 segments, interleaved a b a b. The end dummies have both
 * terminals on VDDA and carry no current.
-Xrl_dl   VDDA   VDDA   VSSA  rsil  w=2u  l=48.9u  $ end dummy
-Xrl_a1   VDDA   la1    VSSA  rsil  w=2u  l=48.9u  $ 6 x 175 ohm = 1.05 kohm
-Xrl_b1   VDDA   lb1    VSSA  rsil  w=2u  l=48.9u  $ 6 x 175 ohm = 1.05 kohm
-Xrl_a2   la1    la2    VSSA  rsil  w=2u  l=48.9u
-Xrl_b2   lb1    lb2    VSSA  rsil  w=2u  l=48.9u
-Xrl_a3   la2    la3    VSSA  rsil  w=2u  l=48.9u
-Xrl_b3   lb2    lb3    VSSA  rsil  w=2u  l=48.9u
-Xrl_a4   la3    la4    VSSA  rsil  w=2u  l=48.9u
-Xrl_b4   lb3    lb4    VSSA  rsil  w=2u  l=48.9u
-Xrl_a5   la4    la5    VSSA  rsil  w=2u  l=48.9u
-Xrl_b5   lb4    lb5    VSSA  rsil  w=2u  l=48.9u
-Xrl_a6   la5    OUTA   VSSA  rsil  w=2u  l=48.9u
-Xrl_b6   lb5    OUTB   VSSA  rsil  w=2u  l=48.9u
-Xrl_dr   VDDA   VDDA   VSSA  rsil  w=2u  l=48.9u  $ end dummy
+Xrl_dl   VDDA   VDDA   VSSA  rsil  w=2u  l=53.6u  $ end dummy
+Xrl_a1   VDDA   la1    VSSA  rsil  w=2u  l=53.6u  $ 6 x 192 ohm = 1.15 kohm
+Xrl_b1   VDDA   lb1    VSSA  rsil  w=2u  l=53.6u  $ 6 x 192 ohm = 1.15 kohm
+Xrl_a2   la1    la2    VSSA  rsil  w=2u  l=53.6u
+Xrl_b2   lb1    lb2    VSSA  rsil  w=2u  l=53.6u
+Xrl_a3   la2    la3    VSSA  rsil  w=2u  l=53.6u
+Xrl_b3   lb2    lb3    VSSA  rsil  w=2u  l=53.6u
+Xrl_a4   la3    la4    VSSA  rsil  w=2u  l=53.6u
+Xrl_b4   lb3    lb4    VSSA  rsil  w=2u  l=53.6u
+Xrl_a5   la4    la5    VSSA  rsil  w=2u  l=53.6u
+Xrl_b5   lb4    lb5    VSSA  rsil  w=2u  l=53.6u
+Xrl_a6   la5    OUTA   VSSA  rsil  w=2u  l=53.6u
+Xrl_b6   lb5    OUTB   VSSA  rsil  w=2u  l=53.6u
+Xrl_dr   VDDA   VDDA   VSSA  rsil  w=2u  l=53.6u  $ end dummy
+
+* PMOS bleeds carry 60 % of each output's DC, so the rsil loads keep their
+* gain with half the drop. A constant-gm current rises up to 1.6 times at the
+* slow corners and the full drop left no headroom at 1.6 V.
+Xbl_a   OUTA  VBP  VDDA  VDDA  sg13_hv_pmos  w=270u  l=2u  ng=27  $ 27 VBP units, 0.54 mA
+Xbl_b   OUTB  VBP  VDDA  VDDA  sg13_hv_pmos  w=270u  l=2u  ng=27  $ 27 VBP units, 0.54 mA
 
 * LO and RF sum products are filtered here, because their common-mode swing
 * on OUTA pushes the LO devices into triode.

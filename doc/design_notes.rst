@@ -65,6 +65,36 @@ cost 17 degrees of path phase. Their wells now sit on VFB. Some codes found
 a dead operating point where the kit resistors saturated in the first Newton
 steps, so the benches give node sets near VREF.
 
+1.6 Mixer core
+--------------
+
+At the planned LO gate bias of 1.25 V both cells of each pair conducted for
+most of the cycle (3.0 mA, OUTA at 0.39 V, 2.2 dB of gain). VGLO is now
+about 0.93 V with LO devices three times wider than the RF devices. The kit's
+RF device gives about 6.4 /V of gm per mA at 11.7 uA/um against the 10.5 /V
+that the plan assumed, so the load drop grew to 0.96 V for the gain. At a
+1x LO device the RF devices spent much of their on-time in triode, where the
+second-order term that the injection works through is near zero, and
+injection gave 0.3 dB. When OUTA fell below about 0.75 V the LO devices
+entered triode and added IMD3 that injection cannot cancel. Output
+capacitors of 0.4 pF and 0.3 pF now filter the LO and RF sum products there
+(core bench at tt_1v80_27C, helper runs).
+
+1.7 Injection phase and the lead network
+----------------------------------------
+
+With the first lead capacitor (78 fF) the two-tone case at tt_1v80_27C
+peaked at 9 dB of suppression (code 11) and 10.6 dB (code 13 with 63 fF).
+The residual phasors showed why. A path phase error enters the lower
+product with one sign and the upper with the other, and the lower product
+needed about 19 degrees more lead than the upper. Half of that difference is
+path lag, which a larger lead capacitor removes. With 110 fF the same case
+gave 15.9 dB at code 13, and with 150 fF it gave 13.6 dB at code 12. The
+110 fF value was kept. The path gain also had to rise from the planned
+-0.015 to about -0.08 at code 8, because the detector gives 5.9 mV of 10 MHz
+beat against the planned 13 mV and the core needs 0.45 mV of injection
+against the planned 0.2 mV.
+
 2. Benches and tools
 ====================
 

@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# detmon_post.py  detector-monitor step at the TEST pin
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from paua.rawfile import read_raw        # noqa: E402
+from paua.settle import final_value      # noqa: E402
+
+# settling windows of the no-RF, -30 dBm and -20 dBm levels
+WINDOWS = {"none": (1400e-9, 2000e-9), "m30": (2150e-9, 2600e-9),
+           "m20": (2750e-9, 3200e-9)}
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    plot = read_raw(folder / "detmon.raw")[0]
+    level = {name: final_value(plot["time"], plot["v(test)"], *window)
+             for name, window in WINDOWS.items()}
+    shift30 = level["none"] - level["m30"]
+    shift20 = level["none"] - level["m20"]
+    if shift30 <= 0 or shift20 <= 0:
+        sys.exit(f"TEST did not shift down: {shift30:.3g} V, {shift20:.3g} V")
+    print(f"det_shift30_mv = {shift30 * 1e3:.4f}")
+    print(f"det_shift20_mv = {shift20 * 1e3:.4f}")
+    print(f"det_step_db = {20 * np.log10(shift20 / shift30):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,116 @@
+=====================
+paua-mixer datasheet
+=====================
+
+1. Design
+=========
+
+paua-mixer converts a 900 MHz input to a 15 MHz IF with an 885 MHz LO. Four
+dual-gate cells, each an RF device under an LO device, form a doubly
+balanced core with rsil loads. The RF devices (w=64u, l=0.45u) run at about
+11.7 uA/um of on-current, where their third-order coefficient stays negative,
+and the LO devices are three times wider so that the RF drains stay in
+saturation at a low LO gate bias.
+
+A square-law detector (an NMOS pair near threshold, MIM-coupled to the RF
+pins) recovers the 10 MHz beat of the two tones. The injection amplifier
+couples DET in through a 6 pF MIM capacitor, adds lead through an rppd and
+MIM network, and drives VGRF, the common gate bias of the four RF devices,
+with a gain near -0.08 set by the GAIN[3:0] code. The gate bias then rises
+with the envelope and the cross product cancels the third-order products at
+5 and 35 MHz. PMOS common-source buffers with source degeneration drive the
+IF pins. A beta-multiplier bias with an rsil resistor feeds every block, so
+gm of matched devices goes as 1/R and tracks the rsil loads.
+
+2. Ports
+========
+
+The block has the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - 1.6 to 2.0 V analog rail and ground
+   * - VDDD
+     - supply
+     - 1.2 V logic rail of the register (1.08 to 1.32 V)
+   * - RFP, RFN
+     - analog in
+     - RF input, 200 ohm differential, 0 V DC through the balun
+   * - LOP, LON
+     - analog in
+     - LO input, 400 ohm differential, 0 dBm available from 50 ohm
+   * - IFP, IFN
+     - analog out
+     - IF output, each into 10 kohm and 1 pF
+   * - G0 to G3
+     - static in
+     - injection gain code, VDDA level: high at 0.7 VDDA or above, low at
+       0.3 VDDA or below
+   * - SCK, SDI, SLD, RSTN
+     - digital in
+     - serial port of the register, VDDD level
+   * - SDO
+     - digital out
+     - serial output, VDDD level
+   * - TEST
+     - analog out
+     - open, DET or VREF by mode, into 1 Mohm and 10 pF
+
+3. Modes and serial format
+==========================
+
+The register holds one of the four modes below. Its outputs are active high,
+so all-zero is normal, and each level shifter holds its output low while
+VDDD is absent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Mode
+     - Injection
+     - TEST
+   * - 00
+     - normal
+     - on
+     - open
+   * - 01
+     - injection-off
+     - off
+     - open
+   * - 10
+     - detector-monitor
+     - off
+     - DET
+   * - 11
+     - bias-monitor
+     - on
+     - VREF
+
+The code is shifted in MSB first, with SDI sampled on the rising edge of SCK,
+and loaded into the mode register on the rising edge of SLD. SLD is a strobe
+of its own, so a load works with SCK stopped. RSTN clears both registers
+asynchronously and must be held low whenever the tester is not in use. The
+waveform below loads 01.
+
+::
+
+   RSTN  ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   SDI   __________/~~~~~~~~~~~~~~~~~~~~~~~   MSB 0, then LSB 1
+   SCK   ______/~\______/~\________________   rising edges take SDI
+   SLD   ________________________/~~\______   rising edge loads 01
+
+Injection-off opens a switch after the coupling capacitor and ties the
+amplifier side to VFB, so VGRF keeps its DC and only the 10 MHz component
+goes.
+
+4. Results
+==========
+
+RESULTS

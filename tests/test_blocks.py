@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# test_blocks.py  IF buffer linearity against the core's
+# ----------------------------------------------------------------------------
+
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from simrun import figure, run_bench
+
+# The injection cancels the sum of the core's and the buffer's IMD3, and the
+# model treats the buffer as a small term, so the buffer must stay 12 dB
+# below the core.
+BUFFER_MARGIN_DB = 12.0
+
+
+@pytest.mark.xfail(reason="listed miss: buffer IMD3 about 9 dB below the "
+                          "core's at typical, see doc/design_review.rst",
+                   strict=False)
+def test_buffer_imd3_below_core():
+    with ThreadPoolExecutor(2) as pool:
+        buffer = pool.submit(run_bench, "buf_twotone")
+        core = pool.submit(run_bench, "core_twotone")
+    buffer_dbc = figure(buffer.result(), "buf_imd3_dbc")
+    core_dbc = figure(core.result(), "core_imd3_dbc")
+    print(f"buffer {buffer_dbc:.2f} dBc, core {core_dbc:.2f} dBc")
+    assert buffer_dbc <= core_dbc - BUFFER_MARGIN_DB
