@@ -95,6 +95,28 @@ gave 15.9 dB at code 13, and with 150 fF it gave 13.6 dB at code 12. The
 beat against the planned 13 mV and the core needs 0.45 mV of injection
 against the planned 0.2 mV.
 
+1.8 Headroom at 1.6 V
+---------------------
+
+With the loads carrying all of the core's DC, gain at ss_1v60_85C was
+1.22 dB (gain bench, signoff sim), because the constant-gm current and the
+hot rsil together raise the drop about 1.43 times and OUTA fell to about
+0.5 V. PMOS bleeds from VBP now carry 60 % of each output's DC (0.54 mA at
+typical), and the loads grew from 1.05 to 1.15 kohm. The gain bench then
+gave 6.53 dB at ss_1v60_85C, 6.66 dB at ss_1v60_m20C and the two-tone case
+7.52 dB at tt_1v80_27C. The bleed needs the VBP port on mix_core, which the
+plan did not have.
+
+1.9 Crossings run outside CI
+----------------------------
+
+The tmux mode bench (benches/block/tmux_modes.sp) was run once at
+ss_1v60_m20C with VDDA at 2.0 V and VDDD at 1.08 V. Every mode reached its
+level (INJ_OFF at 2.0 V in modes 01 and 10, TEST at DET 1.27 V in mode 10 and
+at VREF 0.93 V in mode 11) and every output stayed low with VDDD at 0 V. The
+other crossings of the plan (ss at 85 C with high-R resistors, ff at -20 C
+with low-R resistors, ff at 85 C and 1.6 V) have not been run yet.
+
 2. Benches and tools
 ====================
 

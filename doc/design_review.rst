@@ -34,21 +34,27 @@ is named as pending, and stands in signoff/pending.
      - PMOS common-source stages with their n-wells on their sources (no body
        effect), gain kept near 0 dB.
      - tests/test_blocks.py runs the buffer alone at 40 mV per side per tone
-       and compares its IMD3 with the core's. The model's b3 term is pending
-       with the model.
+       and compares its IMD3 with the core's alone. It is a listed miss: the
+       buffer gave -73.4 dBc (buffer bench at tt_1v80_27C) against about
+       -64 dBc for the core. The model's b3 term is pending with the model.
    * - R3
      - VGRF drives about 11 pF behind 70 ohm, phase margin near 40 degrees.
      - high
-     - The amplifier is loaded by the real gate network in its bench; VGRF
-       and its feedback sense VFB are separate ports so the loop can be
-       broken at the load.
+     - The amplifier is loaded by the real core in its bench. VGRF and its
+       feedback sense VFB are separate ports, so the loop can be broken at
+       the load. A 3.4 kohm nulling resistor with 2.8 pF of Miller
+       capacitance gives 65.9 degrees (stab at tt_1v80_27C).
      - stab (amp_pm) at every corner and all 16 codes.
    * - R4
      - Amplifier inputs at VREF near 1.0 V at ss, 1.6 V, -20 C leave a normal
        NMOS tail in triode.
      - high
-     - Input pair chosen for the low common mode (see the inj_amp cell).
-     - stab at ss_1v60_m20C prints tail_vds_margin_v.
+     - NMOS input pair of 200 um at 30 uA in weak inversion, with its tail
+       mirrored from a wide local diode. The model's own Vdsat of these
+       devices stays near 0.1 V even in weak inversion, so the margin is
+       printed against it (0.137 V at tt_1v80_27C).
+     - stab prints tail_vds_margin_v at every corner, ss_1v60_m20C
+       included.
    * - R5
      - With VDDA up and VDDD absent, a cross-coupled shifter has both
        pull-downs off and its output is undefined.
@@ -62,7 +68,8 @@ is named as pending, and stands in signoff/pending.
        ratio of 27.
      - medium
      - Input NMOS w=4u l=0.45u against PMOS loads w=0.5u l=1u.
-     - Crossing run of tmux, recorded in doc/design_notes.rst.
+     - benches/block/tmux_modes.sp run once at ss_1v60_m20C with VDDA at
+       2.0 V: every mode reached its level (doc/design_notes.rst, 1.9).
    * - R7
      - Detector, gate network and amplifier lags add to about 9 degrees at
        10 MHz; early corners hid the rsil spread.
@@ -109,7 +116,8 @@ specification.
        the typical code may fall under 8 dB. No CI corner reaches it.
      - high
      - Run as its own row at that crossing with the typical code.
-     - Row imd3_supp_ff_cold_high_r of signoff/paua.toml.
+     - Row imd3_supp_ff_cold_high_r of signoff/paua.toml, run by CI at
+       ff_2v00_85C with the temperature at -20 C.
    * - S2
      - Only the tester drives the serial port. If the mode flops wake in 01
        and nothing resets them, injection stays off.
@@ -123,7 +131,8 @@ specification.
      - high
      - GAIN[3:0] are static VDDA-level inputs with the thresholds given in
        the inj_amp cell, and switch transmission gates.
-     - The inj_amp path bench drives the pins at their threshold limits.
+     - benches/block/injpath.sp drives the pins at exactly 0.3 and 0.7
+       VDDA.
    * - S4
      - The serial format is open, so a tester sending MSB first to an LSB
        first register selects detector-monitor for injection-off.

@@ -16,7 +16,7 @@ BUFFER_MARGIN_DB = 12.0
 
 @pytest.mark.xfail(reason="listed miss: buffer IMD3 about 9 dB below the "
                           "core's at typical, see doc/design_review.rst",
-                   strict=False)
+                   raises=AssertionError, strict=False)
 def test_buffer_imd3_below_core():
     with ThreadPoolExecutor(2) as pool:
         buffer = pool.submit(run_bench, "buf_twotone")

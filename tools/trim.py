@@ -16,16 +16,25 @@ LINE = re.compile(r"^twotone .*gain_code=(\d+)\S*:\s*(.*)$")
 
 
 def run_codes(codes):
-    """Suppression of every code, from one signoff sim call."""
-    command = ["signoff", "sim", "signoff/paua.toml", "twotone",
+    """Output of one signoff sim call over every code.
+
+    signoff sim exits 1 when a code misses a row, which most codes of a
+    search do, so only the figures decide whether the run served.
+    """
+    command = ["signoff", "sim", "tools/trim.toml", "twotone",
                "--corner", CORNER, "--at",
                "gain_code=" + ",".join(str(code) for code in codes)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         sys.exit(f"signoff sim failed:\n{result.stderr}")
+    return result.stdout
+
+
+def suppressions(output, codes):
+    """Suppression of every code, read from signoff sim's summary lines."""
     found = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = LINE.match(line.strip())
         if not match:
             continue
@@ -51,9 +60,13 @@ def write_code(code, suppression):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", default="0-15")
+    parser.add_argument("--log", help="saved output of an earlier search")
     args = parser.parse_args()
     first, last = (int(part) for part in args.codes.split("-"))
-    results = run_codes(list(range(first, last + 1)))
+    codes = list(range(first, last + 1))
+    output = (pathlib.Path(args.log).read_text() if args.log
+              else run_codes(codes))
+    results = suppressions(output, codes)
     for code in sorted(results):
         print(f"code {code:2d}  suppression {results[code]:6.2f} dB")
     best = max(results, key=results.get)
