@@ -113,4 +113,52 @@ goes.
 4. Results
 ==========
 
-RESULTS
+The results of the first whole sign-off run (signoff run signoff/paua.toml,
+24 Dec 2026) are listed below, worst corner first. All are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27C
+     - ss_1v60_m20C
+     - ss_1v60_85C
+     - ff_2v00_85C
+   * - IMD3 suppression (dB), code 13
+     - 14.8
+     - -1.6
+     - -2.4
+     - 14.8
+   * - Two-tone conversion gain (dB)
+     - 7.52
+     - 6.16
+     - 6.00
+     - 7.72
+   * - Single-tone conversion gain (dB)
+     - 8.08
+     - 6.66
+     - 6.53
+     - 8.45
+   * - Detector-monitor step (dB)
+     - 20.2
+     - 23.3
+     - 17.4
+     - 20.3
+   * - LO leakage, worst of 10 samples (dB)
+     - -66.1
+     - -63.5
+     - -66.3
+     - -69.1
+
+Supply current at typical is 3.65 mA. The injection amplifier's worst phase
+margin over the 16 codes is 61.7 degrees (ss_1v60_m20C) and the bias starts
+within 3.35 us (ss_1v60_m20C). The gain code was trimmed at typical by
+tools/trim.py: code 13 gave 14.8 dB, codes 12 and 14 about 10.7 dB.
+
+5. Limitations
+==============
+
+The slow corners over-inject with the typical code and the detector step at
+ss_1v60_m20C is 0.3 dB above its range; both stand in signoff/pending. The
+noise figure, the model, the register's own benches, the stock flow and the
+drawn core are not built yet.

@@ -144,3 +144,37 @@ TEST gate pulled VREF down through its 100 kohm filter and the core lost its
 bias. The input bridges had an undefined band between 0.3 and 0.7 VDDD, and
 each SCK edge went 0 to X to 1, which Verilog takes as two rising edges.
 The bridges now switch at VDDD/2 with no band.
+
+3. Corners
+==========
+
+3.1 Suppression at the slow corners
+-----------------------------------
+
+With the code trimmed at typical (13), the first whole sign-off run gave
+14.8 dB of suppression at tt_1v80_27C and at ff_2v00_85C, but -1.6 dB at
+ss_1v60_m20C and -2.4 dB at ss_1v60_85C, and -12.6 dB at ff, -20 C with
+high-R resistors (signoff run signoff/paua.toml, 24 Dec 2026). At those
+corners the injection makes IMD3 worse, so the path delivers more than the
+core needs there, or at the wrong phase. The likely cause, not yet shown by
+a run, is that the constant-gm bias raises the detector's current at the
+slow corners while the core's a3/a2 does not follow. This is the first
+attempt at the corners. The fix to try is a detector bias that tracks the RF devices'
+need (a replica of the RF device's Vov rather than a fixed current), checked
+against the model once it exists.
+
+3.2 Detector step at ss_1v60_m20C
+---------------------------------
+
+The same run gave a 23.28 dB step at ss_1v60_m20C against at most 23 dB
+(17.4 to 20.3 dB at the other corners). The cause has not been run down
+yet; the cold slow pair sits nearest weak inversion, where the detector's
+law departs most from square.
+
+3.3 Operating points by transient fallback
+------------------------------------------
+
+signoff noted that the operating points of twotone, gain, loleak, detmon and
+stab converged only through ngspice's transient fallback. The benches take
+their figures after long settling, so the figures stand, but node sets for
+the bias loop and the amplifier's summing node are still to be added.

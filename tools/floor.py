@@ -12,7 +12,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNER = "tt_1v80_27C"
-RUN = ROOT / "build" / "signoff" / "paua.sim.twotone" / "spec" / "twotone" / CORNER
+RUN = ROOT / "build" / "signoff" / "trim.sim.twotone" / "spec" / "twotone" / CORNER
 FLOOR = ROOT / "build" / "floor" / CORNER
 AGREEMENT_DB = 0.5
 NAMES = ("imd3_off_low_dbc", "imd3_off_high_dbc",
@@ -49,7 +49,7 @@ def tighten(deck):
 
 
 def main():
-    subprocess.run(["signoff", "sim", "signoff/paua.toml", "twotone",
+    subprocess.run(["signoff", "sim", "tools/trim.toml", "twotone",
                     "--corner", CORNER], cwd=ROOT, check=True)
     nominal = post(RUN)
 
