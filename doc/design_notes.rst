@@ -105,7 +105,9 @@ hot rsil together raise the drop about 1.43 times and OUTA fell to about
 typical), and the loads grew from 1.05 to 1.15 kohm. The gain bench then
 gave 6.53 dB at ss_1v60_85C, 6.66 dB at ss_1v60_m20C and the two-tone case
 7.52 dB at tt_1v80_27C. The bleed needs the VBP port on mix_core, which the
-plan did not have.
+plan did not have. The core alone then gave -54.2 dBc of IMD3 at typical
+(tests/test_blocks.py) against -64 dBc before the change. Its cause is not
+run down yet; suppression at typical held at 14.8 dB.
 
 1.9 Crossings run outside CI
 ----------------------------

@@ -34,9 +34,8 @@ is named as pending, and stands in signoff/pending.
      - PMOS common-source stages with their n-wells on their sources (no body
        effect), gain kept near 0 dB.
      - tests/test_blocks.py runs the buffer alone at 40 mV per side per tone
-       and compares its IMD3 with the core's alone. It is a listed miss: the
-       buffer gave -73.4 dBc (buffer bench at tt_1v80_27C) against about
-       -64 dBc for the core. The model's b3 term is pending with the model.
+       and compares its IMD3 with the core's alone at typical: -74.1 dBc
+       against -54.2 dBc. The model's b3 term is pending with the model.
    * - R3
      - VGRF drives about 11 pF behind 70 ohm, phase margin near 40 degrees.
      - high

@@ -17,7 +17,7 @@ class BenchError(RuntimeError):
 
 
 def run_bench(bench, corner="tt_1v80_27C", at=None, timeout=1500):
-    """Figures that a bench prints at one corner, read from its run.log."""
+    """Figures that a bench prints at one corner, from its run and post logs."""
     for tool in ("signoff", "ngspice"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
@@ -38,6 +38,10 @@ def run_bench(bench, corner="tt_1v80_27C", at=None, timeout=1500):
         text = log.read_text(errors="replace")
         if "error" in text.lower() and "simulation interrupted" in text.lower():
             raise BenchError(f"{bench}: ngspice stopped, see {log}")
+        # a post script's figures land in post.log beside run.log
+        post = log.with_name("post.log")
+        if post.exists():
+            text += "\n" + post.read_text(errors="replace")
         for line in text.splitlines():
             for name, value in FIGURE.findall(line):
                 figures[(log.parent.name, name)] = float(value)

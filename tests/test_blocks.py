@@ -4,8 +4,6 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-import pytest
-
 from simrun import figure, run_bench
 
 # The injection cancels the sum of the core's and the buffer's IMD3, and the
@@ -14,9 +12,6 @@ from simrun import figure, run_bench
 BUFFER_MARGIN_DB = 12.0
 
 
-@pytest.mark.xfail(reason="listed miss: buffer IMD3 about 9 dB below the "
-                          "core's at typical, see doc/design_review.rst",
-                   raises=AssertionError, strict=False)
 def test_buffer_imd3_below_core():
     with ThreadPoolExecutor(2) as pool:
         buffer = pool.submit(run_bench, "buf_twotone")
