@@ -3,7 +3,6 @@
 # detmon_post.py  detector-monitor step at the TEST pin
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from paua.rawfile import read_raw        # noqa: E402
+from paua.rawfile import run_plot        # noqa: E402
 from paua.settle import final_value      # noqa: E402
 
 # settling windows of the no-RF, -30 dBm and -20 dBm levels
@@ -20,8 +19,7 @@ WINDOWS = {"none": (1400e-9, 2000e-9), "m30": (2150e-9, 2600e-9),
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    plot = read_raw(folder / "detmon.raw")[0]
+    plot = run_plot("detmon.raw")
     level = {name: final_value(plot["time"], plot["v(test)"], *window)
              for name, window in WINDOWS.items()}
     shift30 = level["none"] - level["m30"]

@@ -3,13 +3,12 @@
 # gain_post.py  single-tone conversion gain
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from paua.rawfile import read_raw                            # noqa: E402
+from paua.rawfile import run_plot                            # noqa: E402
 from paua.spectrum import db, resample, source_amplitude, tone_amplitudes  # noqa: E402
 
 PERIOD = 200e-9
@@ -17,8 +16,7 @@ START = 400e-9
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    plot = read_raw(folder / "gain.raw")[0]
+    plot = run_plot("gain.raw")
     window = resample(plot["time"], plot["v(ifp)"] - plot["v(ifn)"],
                       START, PERIOD)
     tone = tone_amplitudes(window, PERIOD, [15e6])[0]

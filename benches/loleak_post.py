@@ -3,13 +3,12 @@
 # loleak_post.py  LO leakage at the IF pins
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from paua.rawfile import read_raw                        # noqa: E402
+from paua.rawfile import run_plot                        # noqa: E402
 from paua.spectrum import db, resample, tone_amplitudes  # noqa: E402
 
 PERIOD = 200e-9
@@ -18,8 +17,7 @@ LO = 885e6
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    plot = read_raw(folder / "loleak.raw")[0]
+    plot = run_plot("loleak.raw")
     time = plot["time"]
     leak = resample(time, plot["v(ifp)"] - plot["v(ifn)"], START, PERIOD)
     drive = resample(time, plot["v(lop)"] - plot["v(lon)"], START, PERIOD)

@@ -4,13 +4,12 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from paua.rawfile import read_raw                      # noqa: E402
+from paua.rawfile import run_plot                      # noqa: E402
 from paua.spectrum import (db, imd3_dbc, resample, source_amplitude,  # noqa: E402
                            suppression_db)
 
@@ -26,8 +25,7 @@ def main():
     parser.add_argument("--on", type=float, default=800e-9)
     args = parser.parse_args()
 
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    plot = read_raw(folder / args.raw)[0]
+    plot = run_plot(args.raw)
     time = plot["time"]
     differential = plot["v(ifp)"] - plot["v(ifn)"]
 

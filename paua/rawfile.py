@@ -103,3 +103,10 @@ def write_raw(path, title, variables, columns):
     with open(path, "wb") as handle:
         handle.write(("\n".join(header) + "\nBinary:\n").encode("ascii"))
         handle.write(np.column_stack(columns).astype("<f8").tobytes())
+
+
+def run_plot(name):
+    """First plot of a raw file in the bench's run folder ($SIGNOFF_DIR)."""
+    import os
+    import pathlib
+    return read_raw(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name)[0]

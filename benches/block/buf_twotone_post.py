@@ -3,13 +3,12 @@
 # buf_twotone_post.py  IF buffer IMD3 and gain
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from paua.rawfile import read_raw                    # noqa: E402
+from paua.rawfile import run_plot                    # noqa: E402
 from paua.spectrum import db, imd3_dbc, resample     # noqa: E402
 
 PERIOD = 200e-9
@@ -17,8 +16,7 @@ START = 1200e-9
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    plot = read_raw(folder / "buf_twotone.raw")[0]
+    plot = run_plot("buf_twotone.raw")
     time = plot["time"]
     output = imd3_dbc(resample(time, plot["v(ifp)"] - plot["v(ifn)"],
                                START, PERIOD), PERIOD, 15e6, 25e6)

@@ -3,13 +3,12 @@
 # core_twotone_post.py  core-alone IMD3 and gain
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from paua.rawfile import read_raw                                # noqa: E402
+from paua.rawfile import run_plot                                # noqa: E402
 from paua.spectrum import db, imd3_dbc, resample, source_amplitude  # noqa: E402
 
 PERIOD = 200e-9
@@ -17,8 +16,7 @@ START = 400e-9
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    plot = read_raw(folder / "core_twotone.raw")[0]
+    plot = run_plot("core_twotone.raw")
     result = imd3_dbc(resample(plot["time"], plot["v(outa)"] - plot["v(outb)"],
                                START, PERIOD), PERIOD, 15e6, 25e6)
     worst = max(result["imd3_low_dbc"], result["imd3_high_dbc"])
