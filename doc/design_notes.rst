@@ -119,6 +119,20 @@ at VREF 0.93 V in mode 11) and every output stayed low with VDDD at 0 V. The
 other crossings of the plan (ss at 85 C with high-R resistors, ff at -20 C
 with low-R resistors, ff at 85 C and 1.6 V) have not been run yet.
 
+1.10 Gain-code steps after the feedback change
+----------------------------------------------
+
+Raising the feedback resistor from 4.1 to 22 kohm gave the path gain it
+needed, but the legs that return to VFB then add much more feedback at the
+high codes. With the GAIN pins driven at exactly 0.3 and 0.7 VDDA
+(benches/block/injpath.sp at tt_1v80_27C) the path gain runs 0.019 at code
+0, 0.042 at code 8, 0.080, 0.103, 0.140 and 0.214 at codes 12 to 15, and
+the phase falls from +13 to -12 degrees at code 15. The planned steps of
+0.8 dB have become 2.2 to 3.7 dB near the trimmed code, so the trim can land
+up to about 1.3 dB from the best amplitude. Injection-off moved VGRF by
+0.5 uV and left 0.2 uV of 10 MHz at VGRF. The legs still need resizing for
+the new ratio.
+
 2. Benches and tools
 ====================
 
