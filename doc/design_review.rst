@@ -131,7 +131,8 @@ specification.
      - GAIN[3:0] are static VDDA-level inputs with the thresholds given in
        the inj_amp cell, and switch transmission gates.
      - benches/block/injpath.sp drives the pins at exactly 0.3 and 0.7
-       VDDA.
+       VDDA; every code was read, and the gain rose with code (design
+       notes 1.10).
    * - S4
      - The serial format is open, so a tester sending MSB first to an LSB
        first register selects detector-monitor for injection-off.
