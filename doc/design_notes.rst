@@ -161,6 +161,15 @@ bias. The input bridges had an undefined band between 0.3 and 0.7 VDDD, and
 each SCK edge went 0 to X to 1, which Verilog takes as two rising edges.
 The bridges now switch at VDDD/2 with no band.
 
+2.4 Numerical floor
+-------------------
+
+make floor (tools/floor.py) repeated the two-tone case at tt_1v80_27C with
+code 13 at a 12.5 ps maximum step, reltol 1e-6, vntol 0.1 nV and abstol
+0.1 pA. The four IMD3 figures agreed with the normal run within 0.17 dB
+(-54.62 against -54.63 dBc off and -69.44 against -69.50 dBc on at 5 MHz,
+-72.49 against -72.66 dBc on at 35 MHz), inside the 0.5 dB asked.
+
 3. Corners
 ==========
 

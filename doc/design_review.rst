@@ -82,7 +82,8 @@ is named as pending, and stands in signoff/pending.
      - medium
      - reltol 1e-5, vntol 1 nV, 25 ps maximum step; every tone on a bin of
        the 200 ns period.
-     - make floor, result in doc/design_notes.rst.
+     - make floor: IMD3 agreed within 0.17 dB at tt_1v80_27C
+       (doc/design_notes.rst, 2.4).
    * - R9
      - Gate branches and detector add 0.4 pF across 200 ohm, costing 1.5 dB.
      - medium
