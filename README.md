@@ -23,9 +23,9 @@ injection-off, detector-monitor or bias-monitor mode.
 
 ## 1 Results
 
-The figures below come from one whole `signoff run signoff/paua.toml` on
-this design (24 Dec 2026, local run before the last CI run). Every figure is
-from the schematic with estimated wire loads, and the core is not drawn yet.
+The figures below come from a run of .ci/run on a clean clone of this design
+(24 Dec 2026, 8 cores, 1271 s, verdict SIGNOFF OPEN). Every figure is from
+the schematic with estimated wire loads, because the core is not drawn yet.
 The worst corner is named.
 
 | Row | Limit | Worst | Where | Status |
