@@ -5,15 +5,26 @@
 BUILD   := build
 IVERILOG ?= iverilog
 
-.PHONY: all rtl test trim floor clean
+.PHONY: all rtl layout test trim floor rules clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/tcr_cosim.vvp
 
 $(BUILD)/tcr_cosim.vvp: rtl/tcr.sv rtl/tcr_cosim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ -s tcr_cosim rtl/tcr.sv rtl/tcr_cosim.sv
+
+# drawn mixer core
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/mix_core.gds
+
+$(BUILD)/layout/mix_core.gds: layout/mix_core.tcl
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mix_core.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null
+	@grep -q '^mix_core:' $(BUILD)/layout/magic.log || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 clean:
 	rm -rf $(BUILD)
@@ -26,6 +37,10 @@ trim: rtl
 floor: rtl
 	python3 tools/floor.py
 
+# LU.b and wide-metal spacing on the drawn core
+rules:
+	python3 tools/rulecheck.py $(BUILD)/layout/mix_core.gds
+
 # project tests
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests

@@ -1,0 +1,719 @@
+# ----------------------------------------------------------------------------
+# mix_core.tcl  drawn mixer core, written to GDS
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Device sizes (cells/mix_core.spice), um
+# ----------------------------------------------------------------------------
+
+set size {
+    rf      {w 48    l 0.45  ng 6}
+    lo      {w 192   l 0.45  ng 24}
+    bleed   {w 800   l 1     ng 80}
+    cbp     {w 10    l 2     ng 1}
+    cbn     {w 20    l 2     ng 2}
+    ctail   {w 4     l 2     ng 1}
+    pair    {w 10    l 1     ng 1}
+    mirror  {w 2     l 1     ng 1}
+    load    {w 2     l 112}
+    sense   {w 0.5   l 154}
+    rbias   {w 4     l 4}
+    rtrf    {w 2     l 3.94}
+    rglo    {w 1     l 4}
+    rtlo    {w 2     l 3.54}
+    cfilt   {w 13.3  l 13.3}
+    cdiff   {w 11.5  l 11.5}
+    crf     {w 41.6  l 41.6}
+    clo     {w 57.7  l 57.7}
+}
+
+set out build/layout/mix_core.gds
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc sz {device key} { dict get $::size $device $key }
+
+proc snap {v} { expr {round($v * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Via stack from metal lo to metal hi. Inner pads meet the minimum metal area.
+proc stack {x y lo hi {side 0.3}} {
+    for {set k [expr {$lo + 1}]} {$k < $hi} {incr k} {
+        if {$k < 5} { square m$k $x $y 0.42 }
+    }
+    if {$hi == 6} { square m6 $x $y 1.7; square m5 $x $y 1.2 }
+    for {set k $lo} {$k < $hi} {incr k} {
+        square via$k $x $y [expr {$k == 5 ? 0.9 : $side}]
+    }
+}
+
+# Via1 onto a narrow Metal1 strap: the pad gives the 0.01 um enclosure.
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    square via1 $x $y 0.2
+}
+
+proc label_at {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Kit generators, one device cell each
+# ----------------------------------------------------------------------------
+
+# Each device is drawn in its own cell around its origin, then placed. Its
+# bounding box and port labels are kept for the wiring below.
+proc device {name kind params} {
+    load $name
+    box values 0 0 0 0
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
+    select top cell
+    set ::bbox($name) [box values]
+    for {set i [port first]} {$i >= 0} {set i [port $i next]} {
+        set pin [port $i name]
+        findlabel $pin
+        if {$pin eq "D"} { set pin D0 } elseif {$pin eq "S"} { set pin S1 }
+        set ::pins($name,$pin) [lrange [box values] 0 1]
+    }
+    load mix_core
+}
+
+proc place {name x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $name child 0 0
+    identify x$name
+    set ::at($name) [list [snap $x] [snap $y]]
+}
+
+proc pinx {name pin} { expr {[lindex $::at($name) 0] + [lindex $::pins($name,$pin) 0]} }
+proc piny {name pin} { expr {[lindex $::at($name) 1] + [lindex $::pins($name,$pin) 1]} }
+proc halfw {name} { expr {[lindex $::bbox($name) 2]} }
+proc halfh {name} { expr {[lindex $::bbox($name) 3]} }
+
+# Guard-ring centre line, from the bulk label on the ring's lower side
+proc ringy {name} { expr {-[lindex $::pins($name,B) 1]} }
+proc ringx {name} { expr {[halfw $name] - [halfh $name] + [ringy $name]} }
+
+# rppd cells get no EXTBlock from Magic's GDS output, so it is added as a
+# mask hint over the poly and its 0.18 um enclosure.
+proc rppd {name w l {nx 1}} {
+    device $name rppd [list w $w l $l nx $nx bar 0 guard 1]
+    set end [expr {$nx == 1 ? "R1" : "R1_0"}]
+    load $name
+    set x [expr {abs([lindex $::pins($name,$end) 0]) + $w / 2.0 + 0.18}]
+    set y [expr {[lindex $::pins($name,$end) 1] + 0.33}]
+    property MASKHINTS_EXTBLOCK "-$x -$y $x $y"
+    load mix_core
+}
+
+proc cmim {name w l} { device $name cap_cmim [list w $w l $l] }
+
+# ----------------------------------------------------------------------------
+# MOS with drain and source straps
+# ----------------------------------------------------------------------------
+
+# Fingers keep the schematic's w/ng. Source/drain vias cover 80 % of the
+# finger, away from the wired gate strap, so that the gate via clears them.
+# Even diffusion stripes are drains, odd ones sources. Metal3 straps join
+# them: 'lower' names the terminal on the lower half.
+proc mos {name kind device x y gate lower} {
+    set nf [sz $device ng]
+    set fw [expr {[sz $device w] / double($nf)}]
+    set anchor [expr {$gate eq "top" ? "+80" : "-80"}]
+    device $name $kind [list w $fw l [sz $device l] nf $nf topc 1 botc 1 \
+        conn_gates 1 viagate 0 guard 1 viasrc $anchor viadrn $anchor]
+    place $name $x $y
+
+    set pitch [expr {[pinx $name S1] - [pinx $name D0]}]
+    set x0 [pinx $name D0]
+    set x1 [expr {$x0 + $nf * $pitch}]
+    if {$gate eq "top"} {
+        set bottom [expr {$y - $fw / 2 + 0.2}]
+        set top [expr {$y + $fw / 4}]
+        set ::gatey($name) [expr {$y + $fw / 2 + 0.22}]
+    } else {
+        set bottom [expr {$y - $fw / 4}]
+        set top [expr {$y + $fw / 2 - 0.2}]
+        set ::gatey($name) [expr {$y - $fw / 2 - 0.22}]
+    }
+    set middle [expr {($bottom + $top) / 2}]
+    set ::zone($name,lower) [list $bottom [expr {$middle - 0.3}]]
+    set ::zone($name,upper) [list [expr {$middle + 0.3}] $top]
+    set upper [expr {$lower eq "d" ? "s" : "d"}]
+    set ::zone($name,$lower) $::zone($name,lower)
+    set ::zone($name,$upper) $::zone($name,upper)
+    set ::span($name) [list [expr {$x0 - 0.1}] [expr {$x1 + 0.1}]]
+
+    foreach part {d s} {
+        lassign $::zone($name,$part) y1 y2
+        rect m3 [expr {$x0 - 0.1}] $y1 [expr {$x1 + 0.1}] $y2
+        for {set k [expr {$part eq "d" ? 0 : 1}]} {$k <= $nf} {incr k 2} {
+            set xs [expr {$x0 + $k * $pitch}]
+            rect via2 [expr {$xs - 0.1}] [expr {$y1 + 0.05}] [expr {$xs + 0.1}] [expr {$y2 - 0.05}]
+        }
+    }
+
+    # gate via at the centre of the wired strap
+    via1 $x $::gatey($name)
+}
+
+# Ties a guard ring to the source strap: source strap widened over both ring
+# sides, via1 and via2 on each side.
+proc tie {name} {
+    lassign $::zone($name,s) y1 y2
+    lassign $::at($name) x
+    set rx [ringx $name]
+
+    # Short zones of narrow fingers get a thinner via inset and a Metal2 pad
+    # widened outwards, to meet the minimum Metal2 area (M2.d).
+    set inset [expr {min(0.1, ($y2 - $y1 - 0.2) / 2)}]
+    set half [expr {max(0.15, 0.08 / ($y2 - $y1))}]
+    rect m3 [expr {$x - $rx - 0.2}] $y1 [expr {$x + $rx + 0.2}] $y2
+    foreach side {-1 1} {
+        set xr [expr {$x + $side * $rx}]
+        rect m1 [expr {$xr - 0.15}] $y1 [expr {$xr + 0.15}] $y2
+        rect m2 [expr {$xr - $side * 0.15}] $y1 [expr {$xr + $side * (2 * $half - 0.15)}] $y2
+        rect via1 [expr {$xr - 0.1}] [expr {$y1 + $inset}] [expr {$xr + 0.1}] [expr {$y2 - $inset}]
+        rect via2 [expr {$xr - 0.1}] [expr {$y1 + $inset}] [expr {$xr + 0.1}] [expr {$y2 - $inset}]
+    }
+}
+
+proc zmid {name part} { expr {([lindex $::zone($name,$part) 0] + [lindex $::zone($name,$part) 1]) / 2} }
+
+# ----------------------------------------------------------------------------
+# Start
+# ----------------------------------------------------------------------------
+
+crashbackups stop
+drc off
+load mix_core
+
+# ----------------------------------------------------------------------------
+# Dual-gate cells, common centroid
+# ----------------------------------------------------------------------------
+
+# One row in the order pa pb nb na: the OUTA pair sits at the ends and the
+# OUTB pair in the middle (ABBA), RF+ on the left, RF- on the right.
+set cells {pa pb nb na}
+set output {pa OUTA pb OUTB nb OUTB na OUTA}
+set logate {pa p pb n nb p na n}
+
+device probe sg13_hv_nmos [list w [expr {[sz lo w] / [sz lo ng]}] l [sz lo l] \
+    nf [sz lo ng] topc 1 botc 1 guard 1]
+set lohx [halfw probe]
+set lohy [halfh probe]
+set pitch [expr {2 * $lohx + 1.0}]
+foreach cell $cells i {0 1 2 3} { set xc($cell) [expr {($i - 1.5) * $pitch}] }
+
+set yrf 0
+foreach cell $cells {
+    mos rf_$cell sg13_hv_nmos rf $xc($cell) $yrf bottom s
+}
+set rfhy [halfh rf_pa]
+set ylo [expr {$yrf + $rfhy + 0.6 + $lohy}]
+foreach cell $cells {
+    mos lo_$cell sg13_hv_nmos lo $xc($cell) $ylo top s
+    tie rf_$cell
+
+    # RF drain to LO source
+    lassign $::span(rf_$cell) x1 x2
+    rect m3 $x1 [lindex $::zone(rf_$cell,d) 0] $x2 [lindex $::zone(lo_$cell,s) 1]
+
+    # LO guard ring down to the VSSA strap
+    foreach side {-1 1} {
+        set xt [expr {$xc($cell) + $side * ([ringx rf_$cell] + 1.5)}]
+        set yt [expr {$ylo - [ringy lo_$cell]}]
+        rect m1 [expr {$xt - 0.2}] [expr {$yt - 0.11}] [expr {$xt + 0.2}] [expr {$yt + 0.11}]
+        square m2 $xt $yt 0.42
+        rect via1 [expr {$xt - 0.15}] [expr {$yt - 0.1}] [expr {$xt + 0.15}] [expr {$yt + 0.1}]
+        rect via2 [expr {$xt - 0.15}] [expr {$yt - 0.1}] [expr {$xt + 0.15}] [expr {$yt + 0.1}]
+        vwire m3 $xt [lindex $::zone(rf_$cell,s) 0] [expr {$yt + 0.1}] 0.3
+    }
+}
+
+set vssy [zmid rf_pa s]
+set ylotop [expr {$ylo + $lohy}]
+
+# ----------------------------------------------------------------------------
+# RF gate network: coupling caps, bias resistors, VGRF
+# ----------------------------------------------------------------------------
+
+cmim cc_pa [sz crf w] [sz crf l]
+set cchx [halfw cc_pa]
+set ccpitch [expr {2 * $cchx + 2.0}]
+set captop [expr {$yrf - $rfhy - 6}]
+set ccy [expr {$captop - $cchx}]
+set jogy [expr {$captop + 3.5}]
+set taby [expr {$captop + 1.2}]
+
+foreach cell $cells i {0 1 2 3} {
+    set xcap($cell) [expr {($i - 1.5) * $ccpitch}]
+    if {$cell ne "pa"} { cmim cc_$cell [sz crf w] [sz crf l] }
+    place cc_$cell $xcap($cell) $ccy
+    rppd rb_$cell [sz rbias w] [sz rbias l]
+}
+set rbhy [halfh rb_pa]
+set yrb [expr {$ccy - $cchx - 2.5 - $rbhy}]
+foreach cell $cells {
+    place rb_$cell $xcap($cell) $yrb
+
+    # grf: gate via, down, jog, bottom-plate tab, down to the bias resistor
+    set xg $xc($cell)
+    set xp $xcap($cell)
+    vwire m2 $xg $jogy [expr {$::gatey(rf_$cell) + 0.15}] 0.3
+    hwire m2 $xg $xp $jogy 0.3
+    rect m5 [expr {$xp - 1}] [expr {$captop - 0.5}] [expr {$xp + 1}] [expr {$captop + 2}]
+    stack $xp $taby 2 5
+    vwire m2 $xp [piny rb_$cell R1] $jogy 0.3
+}
+
+# block edges, set by the coupling-cap row
+set edge [expr {$xcap(na) + $cchx + 3}]
+
+# VGRF bus under the bias resistors, out to the left edge
+set vgrfy [expr {$yrb - $rbhy - 1.0}]
+hwire m2 -$edge [expr {$xcap(na) + 1}] $vgrfy 0.5
+foreach cell $cells {
+    vwire m2 $xcap($cell) $vgrfy [piny rb_$cell R2] 0.3
+}
+
+# RFP and RFN on TopMetal1, termination between them
+hwire m6 -$edge $xcap(pb) $ccy 3
+hwire m6 $xcap(nb) $edge $ccy 3
+rppd rt_rf [sz rtrf w] [sz rtrf l]
+place rt_rf 0 $yrb
+set xrt 8
+foreach side {-1 1} pin {R1 R2} {
+    set xs [expr {$side * $xrt}]
+    set ys [piny rt_rf $pin]
+    vwire m6 $xs $ys $ccy 2
+    stack $xs $ys 2 6
+    hwire m2 $xs 0 $ys 0.3
+}
+
+# ----------------------------------------------------------------------------
+# VSSA strap, filter caps beside the cells
+# ----------------------------------------------------------------------------
+
+cmim cf_a [sz cfilt w] [sz cfilt l]
+cmim cf_b [sz cfilt w] [sz cfilt l]
+set cfhx [halfw cf_a]
+set rowedge [expr {2 * $pitch}]
+set xcf [expr {$rowedge + 3 + $cfhx}]
+set ycf [expr {$vssy + $cfhx - 2}]
+place cf_a -$xcf $ycf
+place cf_b $xcf $ycf
+
+set xtab [expr {$rowedge + 1.5}]
+lassign $::zone(rf_pa,s) yvss1 yvss2
+rect m3 -$edge $yvss1 $edge $yvss2
+foreach side {-1 1} {
+    set xs [expr {$side * $xtab}]
+    rect m5 $xs [expr {$vssy - 0.7}] [expr {$side * ($xcf - $cfhx + 0.5)}] [expr {$vssy + 0.7}]
+    stack $xs $vssy 3 5
+}
+
+# ----------------------------------------------------------------------------
+# LO gates, output buses
+# ----------------------------------------------------------------------------
+
+set ygp [expr {$ylotop + 1.5}]
+set ygn [expr {$ygp + 1.5}]
+set yoa [expr {$ygn + 2.0}]
+set yob [expr {$yoa + 3.0}]
+
+foreach cell $cells {
+    set xg $xc($cell)
+    set yb [expr {[dict get $logate $cell] eq "p" ? $ygp : $ygn}]
+    vwire m2 $xg [expr {$::gatey(lo_$cell) - 0.15}] $yb 0.3
+    square via2 $xg $yb 0.3
+
+    # LO drain up to its output bus
+    set yd [zmid lo_$cell d]
+    set yout [expr {[dict get $output $cell] eq "OUTA" ? $yoa : $yob}]
+    square via3 $xg $yd 0.3
+    vwire m4 $xg $yd $yout 0.5
+}
+stack $xc(pa) $yoa 4 5
+stack $xc(na) $yoa 4 5
+
+# LO gate buses run out to the LO cap taps on the block sides
+cmim cl_p [sz clo w] [sz clo l]
+cmim cl_n [sz clo w] [sz clo l]
+set clhx [halfw cl_p]
+set xcl [expr {$edge - $clhx}]
+set xgt [expr {$xcl + $clhx - 3}]
+hwire m3 -$xgt $xc(nb) $ygp 0.5
+hwire m3 $xc(pb) $xgt $ygn 0.5
+foreach side {-1 1} yb [list $ygp $ygn] {
+    stack [expr {$side * $xgt}] $yb 3 5
+}
+
+# OUTA on Metal5 between the end cells, OUTB on Metal4 between the middle ones
+hwire m5 $xc(pa) $xc(na) $yoa 1.0
+hwire m4 $xc(pb) $xc(nb) $yob 1.0
+
+# OUTA to cf_a and the left edge, OUTB to cf_b and the right edge, on TopMetal1
+stack $xc(pa) $yoa 5 6
+hwire m6 -$edge $xc(pa) $yoa 1.7
+vwire m6 -$xcf $ycf [expr {$yoa + 0.85}] 1.7
+stack $xc(nb) $yob 4 6
+hwire m6 $xc(nb) $edge $yob 1.7
+vwire m6 $xcf $ycf [expr {$yob + 0.85}] 1.7
+
+# ----------------------------------------------------------------------------
+# LO bias resistors, VGLO
+# ----------------------------------------------------------------------------
+
+device probe_bl sg13_hv_pmos [list w [expr {[sz bleed w] / [sz bleed ng]}] \
+    l [sz bleed l] nf [sz bleed ng] topc 1 botc 1 guard 1]
+set blhx [halfw probe_bl]
+set blhy [halfh probe_bl]
+
+rppd rl_p [sz rglo w] [sz rglo l]
+rppd rl_n [sz rglo w] [sz rglo l]
+set xrl [expr {$blhx + 5}]
+set yrl [expr {$ygn + 1.5 - [lindex $::pins(rl_p,R2) 1]}]
+place rl_p -$xrl $yrl
+place rl_n $xrl $yrl
+set yvglo [expr {[piny rl_p R1] + 1.2}]
+hwire m2 -$edge $xrl $yvglo 0.5
+foreach side {-1 1} name {rl_p rl_n} yb [list $ygp $ygn] {
+    set xs [expr {$side * $xrl}]
+    vwire m2 $xs [piny $name R1] $yvglo 0.3
+    vwire m2 $xs $yb [piny $name R2] 0.3
+    square via2 $xs $yb 0.3
+}
+
+# ----------------------------------------------------------------------------
+# PMOS bleeds
+# ----------------------------------------------------------------------------
+
+set yba [expr {$yvglo + 1.0 + $blhy}]
+set ybb [expr {$yba + 2 * $blhy + 1.0}]
+mos bl_a sg13_hv_pmos bleed 0 $yba top s
+mos bl_b sg13_hv_pmos bleed 0 $ybb top s
+tie bl_a
+tie bl_b
+
+# VDDA riser on the right, outputs inside it: OUTA rises on the right to
+# bleed a, OUTB on the left to bleed b
+set xbias [expr {$blhx - 5}]
+set xrise [expr {$xbias - 4}]
+hwire m4 -$xrise $xc(pb) $yob 1.0
+foreach name {bl_a bl_b} {
+    square via3 $xbias [zmid $name s] 0.3
+}
+hwire m5 $xc(na) $xrise $yoa 1.0
+stack $xrise $yoa 4 5
+square via3 $xrise [zmid bl_a d] 0.3
+square via3 -$xrise [zmid bl_b d] 0.3
+
+# bg: both gate straps joined beside the bleeds
+set xbg [expr {-$blhx - 1.0}]
+foreach name {bl_a bl_b} {
+    hwire m2 0.15 $xbg $::gatey($name) 0.3
+}
+vwire m2 $xbg [expr {$::gatey(bl_a) - 0.15}] [expr {$::gatey(bl_b) + 0.15}] 0.3
+
+# ----------------------------------------------------------------------------
+# OUTA-OUTB cap
+# ----------------------------------------------------------------------------
+
+# right of the bleeds, bottom plate on OUTB, top plate on OUTA
+cmim cf_d [sz cdiff w] [sz cdiff l]
+set cdhx [halfw cf_d]
+set xcd [expr {$blhx + 2 + $cdhx}]
+set ycd [expr {$yvglo + 3.0 + $cdhx}]
+place cf_d $xcd $ycd
+stack $xcd $yob 5 6
+rect m5 [expr {$xcd - 1}] [expr {$yob - 0.6}] [expr {$xcd + 1}] [expr {$ycd - $cdhx + 0.5}]
+stack $xrise $ycd 4 6
+hwire m6 $xrise $xcd $ycd 1.7
+
+# ----------------------------------------------------------------------------
+# Load array
+# ----------------------------------------------------------------------------
+
+# One rsil array of fourteen segments, listed right to left. Chain a runs
+# VDDA a1 .. a6 OUTA and chain b VDDA b1 .. b6 OUTB, in serpentine: odd
+# segments start at the bottom. Chain a jumps on Metal2, chain b on Metal3.
+set order {dl a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 dr}
+set nseg [llength $order]
+device loads rsil [list w [sz load w] l [sz load l] nx $nseg bar 0 guard 0]
+set ybot [expr {$ybb + $blhy + 6}]
+place loads 0 [expr {$ybot - [lindex $::pins(loads,R2_0) 1]}]
+set ytop [piny loads R1_0]
+
+foreach name $order {
+    set k [expr {$nseg - 1 - [lsearch $order $name]}]
+    set xseg($name) [pinx loads R1_$k]
+}
+
+foreach chain {a b} layer {m2 m3} reach {1.0 2.0} {
+    for {set i 1} {$i <= 6} {incr i} {
+        set odd [expr {$i % 2}]
+        set xi $xseg($chain$i)
+        foreach end {bottom top} y [list $ybot $ytop] side {-1 1} {
+            set node [expr {($end eq "bottom") == $odd ? $i - 1 : $i}]
+            if {$node == 0 || $node == 6} { continue }
+            set yrow [expr {$y + $side * $reach}]
+            if {$chain eq "b"} { square via2 $xi $y 0.3 }
+            vwire $layer $xi $y $yrow 0.3
+            lappend row($chain$node) $xi $yrow
+        }
+    }
+}
+foreach node [array names row] {
+    lassign $row($node) x1 y x2
+    hwire [expr {[string index $node 0] eq "a" ? "m2" : "m3"}] $x1 $x2 $y 0.3
+}
+
+# supply ends: dummies on both sides, a1 and b1 at the bottom
+hwire m2 $xseg(dl) $xseg(b1) $ybot 0.29
+set yvdd [expr {$ytop + 3.5}]
+foreach name {dl dr} {
+    stack $xseg($name) $ybot 2 4
+    stack $xseg($name) $ytop 2 4
+    vwire m4 $xseg($name) $ybot $yvdd 0.5
+    stack $xseg($name) $yvdd 4 5
+}
+hwire m5 -$edge $edge $yvdd 1.0
+vwire m4 $xbias [zmid bl_a s] $yvdd 0.5
+stack $xbias $yvdd 4 5
+
+# outputs: jog under the array to a6 and b6
+set yjog [expr {$ybot - 3.5}]
+foreach name {a6 b6} xr [list $xrise -$xrise] {
+    stack $xseg($name) $ybot 2 4
+    vwire m4 $xseg($name) $yjog $ybot 0.5
+    hwire m4 $xseg($name) $xr $yjog 0.5
+    vwire m4 $xr [expr {[string index $name 0] eq "a" ? $yoa : $yob}] $yjog 0.5
+}
+
+# ----------------------------------------------------------------------------
+# Common-mode sense resistors
+# ----------------------------------------------------------------------------
+
+# Each sense resistor is drawn as two half-length segments in series, which
+# LVS merges back into one. The four segments form one rppd array beside the
+# loads in the order a b b a. The bottom ends take OUTA, OUTB, cm and cm, and
+# the top ends are joined in pairs.
+rppd sense [sz sense w] [expr {[sz sense l] / 2.0}] 4
+set xsense [expr {-[halfw loads] - 2.0 - [halfw sense]}]
+place sense $xsense [expr {$ybot - [lindex $::pins(sense,R2_0) 1]}]
+foreach k {0 1 2 3} {
+    set xsen($k) [pinx sense R2_$k]
+}
+set ysense [piny sense R1_0]
+hwire m2 $xsen(1) $xsen(2) $ysense 0.3
+foreach k {0 3} { vwire m2 $xsen($k) $ysense [expr {$ysense + 1.0}] 0.3 }
+hwire m2 $xsen(0) $xsen(3) [expr {$ysense + 1.0}] 0.3
+
+# OUTA from a6 on Metal5, OUTB from its jog on Metal4
+set youta [expr {$ybot - 1.0}]
+stack $xseg(a6) $youta 4 5
+hwire m5 $xsen(0) $xseg(a6) $youta 0.5
+stack $xsen(0) $youta 4 5
+vwire m4 $xsen(0) $youta $ybot 0.3
+vwire m4 $xsen(1) $yjog $ybot 0.3
+foreach k {0 1} {
+    square m2 $xsen($k) $ybot 0.42
+    stack $xsen($k) $ybot 2 4
+}
+
+# ----------------------------------------------------------------------------
+# Common-mode amplifier beside the loads, above the bleeds
+# ----------------------------------------------------------------------------
+
+# One row with every gate strap on top, at the same height, under a channel
+# of Metal3 tracks. Gates rise on Metal2, drains and sources on Metal4. The
+# VDDA track reaches the riser of the left dummy, across the sense array.
+set amp {
+    c3   {sg13_hv_pmos mirror}
+    c4   {sg13_hv_pmos mirror}
+    cb_p {sg13_hv_pmos cbp}
+    cb_n {sg13_hv_nmos cbn}
+    ct   {sg13_hv_nmos ctail}
+    c1   {sg13_hv_nmos pair}
+    c2   {sg13_hv_nmos pair}
+}
+set taps {
+    c3   {g c1   d c1    s vdda}
+    c4   {g c1   d bg    s vdda}
+    cb_p {g vbp  d cbn   s vdda}
+    cb_n {g cbn  d cbn   s vssa}
+    ct   {g cbn  d ctail s vssa}
+    c1   {g cm   d c1    s ctail}
+    c2   {g vglo d bg    s ctail}
+}
+set tracks {vssa vdda cbn ctail c1 bg cm vglo vbp}
+
+# row height from the tallest device below its gate strap
+set depth 0
+foreach name [dict keys $amp] {
+    lassign [dict get $amp $name] kind key
+    set fw [expr {[sz $key w] / [sz $key ng]}]
+    device probe_$name $kind [list w $fw l [sz $key l] nf [sz $key ng] topc 1 botc 1 guard 1]
+    set depth [expr {max($depth, $fw / 2 + 0.22 + [halfh probe_$name])}]
+}
+set ygate [expr {$ybot + 0.5 + $depth}]
+set y [expr {$ygate + 1.0}]
+foreach net $tracks {
+    set ytrack($net) $y
+    set y [expr {$y + 0.9}]
+}
+
+# bg and cm drops on the right, then the devices right to left
+set xbgup [expr {$xsense - [halfw sense] - 3.0}]
+set xcm [expr {$xbgup + 1.0}]
+set x [expr {$xbgup - 1.0}]
+set previous ""
+foreach name [lreverse [dict keys $amp]] {
+    lassign [dict get $amp $name] kind key
+    set fw [expr {[sz $key w] / [sz $key ng]}]
+    set gap [expr {$previous eq "" || $previous eq $kind ? 1.0 : 2.0}]
+    set x [expr {$x - $gap - [halfw probe_$name]}]
+    mos $name $kind $key $x [expr {$ygate - $fw / 2 - 0.22}] top s
+    set x [expr {$x - [halfw probe_$name]}]
+    set previous $kind
+    cellname delete probe_$name
+}
+set xvglo [expr {$x - 1.0}]
+foreach name {c3 c4 cb_p cb_n ct} { tie $name }
+
+# taps from every device to its tracks
+foreach name [dict keys $taps] {
+    lassign $::at($name) xd
+    foreach {part net} [dict get $taps $name] {
+        lappend extent($net) $xd
+        if {$part eq "g"} {
+            vwire m2 $xd [expr {$ygate - 0.15}] $ytrack($net) 0.3
+            square via2 $xd $ytrack($net) 0.3
+        } else {
+            set xp [expr {$xd + ($part eq "d" ? -0.45 : 0.45)}]
+            square via3 $xp [zmid $name $part] 0.3
+            vwire m4 $xp [zmid $name $part] $ytrack($net) 0.3
+            square via3 $xp $ytrack($net) 0.3
+        }
+    }
+}
+
+# track ends: supply risers, drops and the VBP port
+set xvss [expr {$xvglo - 1.0}]
+lappend extent(vssa) $xvss
+lappend extent(vdda) $xseg(dr)
+lappend extent(bg) $xbgup
+lappend extent(cm) $xcm
+lappend extent(vglo) $xvglo
+lappend extent(vbp) [expr {0.3 - $edge}]
+foreach net $tracks {
+    set xnet [lsort -real $extent($net)]
+    hwire m3 [expr {[lindex $xnet 0] - 0.3}] [expr {[lindex $xnet end] + 0.3}] $ytrack($net) 0.4
+}
+square via3 $xseg(dr) $ytrack(vdda) 0.3
+
+# The tail and diode sources are wired to VSSA on metal, because LVS does
+# not count the substrate under their guard rings as a connection.
+square via3 $xvss $vssy 0.3
+vwire m4 $xvss $vssy $ytrack(vssa) 0.3
+square via3 $xvss $ytrack(vssa) 0.3
+
+# bg rises from the gate strap of bleed b
+vwire m2 $xbgup [expr {$::gatey(bl_b) - 0.15}] $ytrack(bg) 0.3
+square via2 $xbgup $ytrack(bg) 0.3
+
+# cm from the sense array, under it and up
+set ycm [expr {$ybb + $blhy + 1.2}]
+hwire m2 $xsen(2) $xsen(3) $ybot 0.3
+vwire m2 $xsen(3) $ycm $ybot 0.3
+square via2 $xsen(3) $ycm 0.3
+hwire m3 $xcm $xsen(3) $ycm 0.3
+square via2 $xcm $ycm 0.3
+vwire m2 $xcm $ycm $ytrack(cm) 0.3
+square via2 $xcm $ytrack(cm) 0.3
+
+# VGLO down the left end of the row
+vwire m2 $xvglo $yvglo $ytrack(vglo) 0.3
+square via2 $xvglo $ytrack(vglo) 0.3
+
+# ----------------------------------------------------------------------------
+# LO caps beside the load array, LO termination
+# ----------------------------------------------------------------------------
+
+set ycl [expr {$ytrack(vbp) + 1.5 + $clhx}]
+place cl_p -$xcl $ycl
+place cl_n $xcl $ycl
+foreach side {-1 1} yb [list $ygp $ygn] {
+    set xs [expr {$side * $xgt}]
+    rect m5 [expr {$xs - 1}] [expr {$yb - 0.6}] [expr {$xs + 1}] [expr {$ycl - $clhx + 0.5}]
+}
+
+rppd rt_lo [sz rtlo w] [sz rtlo l]
+set xrtlo [expr {([halfw loads] + $xcl - $clhx) / 2}]
+set yrtlo [expr {$ytop - 3 - [lindex $::pins(rt_lo,R1) 1]}]
+place rt_lo $xrtlo $yrtlo
+set ylop [expr {$yvdd + 2.2}]
+set ylon [expr {[piny rt_lo R2] - 2.5}]
+foreach pin {R1 R2} yt [list $ylop $ylon] {
+    stack $xrtlo $yt 2 6
+    vwire m2 $xrtlo $yt [piny rt_lo $pin] 0.3
+}
+vwire m6 -$xcl $ycl [expr {$ylop + 0.85}] 1.7
+hwire m6 [expr {-$xcl - 0.85}] $xrtlo $ylop 1.7
+vwire m6 $xcl $ycl [expr {$ylon + 0.85}] 1.7
+hwire m6 $xrtlo [expr {$xcl + 0.85}] $ylon 1.7
+hwire m6 -$edge -$xcl $ycl 1.7
+hwire m6 $xcl $edge $ycl 1.7
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set east [expr {$edge - 0.5}]
+set west [expr {0.5 - $edge}]
+label_at VDDA m5 $east $yvdd
+label_at VSSA m3 $west $vssy
+label_at RFP  m6 $west $ccy
+label_at RFN  m6 $east $ccy
+label_at LOP  m6 $west $ycl
+label_at LON  m6 $east $ycl
+label_at VGRF m2 $west $vgrfy
+label_at VGLO m2 $west $yvglo
+label_at VBP  m3 $west $ytrack(vbp)
+label_at OUTA m6 $west $yoa
+label_at OUTB m6 $east $yob
+
+# ----------------------------------------------------------------------------
+# GDS
+# ----------------------------------------------------------------------------
+
+cellname delete probe
+cellname delete probe_bl
+select top cell
+puts "mix_core: [box values]"
+gds write $out
+quit -noprompt
