@@ -9,13 +9,13 @@
 * ---------------------------------------------------------------------------
 * Retune the replicas here. Every PMOS source finger carries 2 uA at typical,
 * so a replica current is 2 uA times its finger count. The RF replica runs
-* at 17 uA/um, which puts VREF near 0.92 V where the core's RF devices
-* (w=64u) carry 0.75 mA of on-current. The LO replica is a third of that
-* density, as the core's LO devices are three times wider.
-.param w_rf_replica   = 2u
+* at 23 uA/um, which puts VREF near 0.98 V where the core's RF devices
+* (w=48u) carry about 1 mA at the LO peak. The LO replica is a third of that
+* density.
+.param w_rf_replica   = 1.5u
 .param ng_rf_source   = 17
-.param w_det_replica  = 10u
-.param ng_det_source  = 8
+.param w_det_replica  = 12u
+.param ng_det_source  = 10
 .param w_lo_replica   = 6u
 .param ng_lo_source   = 17
 
@@ -69,7 +69,7 @@ Cw_vbp VBP VSSA 50f                                      $ wire estimate
 * VREF replica
 * ---------------------------------------------------------------------------
 XMP4 NREF PC   VDDA VDDA sg13_hv_pmos w={8u*ng_rf_source} l=2u ng={ng_rf_source}  $ 34 uA source
-XMN4 NREF NREF VSSA VSSA sg13_hv_nmos w={w_rf_replica} l=0.45u ng=1                $ RF device density at 1/32 width
+XMN4 NREF NREF VSSA VSSA sg13_hv_nmos w={w_rf_replica} l=0.45u ng=1                $ RF device at 1/32 width
 XRF4 NREF VREF VSSA rppd w=0.5u l=192u                   $ 100 kohm, 0.5 MHz with XCF4
 XCF4 VREF VSSA cap_cmim w=44.7u l=44.7u                  $ 3 pF
 
@@ -78,8 +78,8 @@ Cw_vref VREF VSSA 30f                                    $ wire estimate
 * ---------------------------------------------------------------------------
 * VBD replica
 * ---------------------------------------------------------------------------
-XMP5 NBD  PC   VDDA VDDA sg13_hv_pmos w={8u*ng_det_source} l=2u ng={ng_det_source} $ 16 uA source
-XMN5 NBD  NBD  VSSA VSSA sg13_hv_nmos w={w_det_replica} l=0.45u ng=1               $ detector device, near threshold
+XMP5 NBD  PC   VDDA VDDA sg13_hv_pmos w={8u*ng_det_source} l=2u ng={ng_det_source} $ 20 uA source
+XMN5 NBD  NBD  VSSA VSSA sg13_hv_nmos w={w_det_replica} l=1u ng=1                 $ detector device, strong inversion
 XRF5 NBD  VBD  VSSA rppd w=0.5u l=192u                   $ 100 kohm, 0.5 MHz with XCF5
 XCF5 VBD  VSSA cap_cmim w=44.7u l=44.7u                  $ 3 pF
 
@@ -94,8 +94,8 @@ XMN8 PL   NW   VSSA VSSA sg13_hv_nmos w=40u l=2u ng=8    $ 20 uA, copy of XMN7
 XMP8 PL   PL   VDDA VDDA sg13_hv_pmos w=160u l=1u ng=10  $ 16 um by 1 um fingers, 2 uA each
 XMP6 NGLO PL   VDDA VDDA sg13_hv_pmos w={16u*ng_lo_source} l=1u ng={ng_lo_source}  $ 34 uA source
 * The drop is rsil like the core resistor. It then scales as 1/(K R) like
-* the core drop, about 0.12 V.
-XRL1 NGLO NLO  VSSA rsil w=0.5u l=253u                   $ 3.5 kohm
+* the core drop, about 0.22 V, which sets the RF drain margin at the LO peak.
+XRL1 NGLO NLO  VSSA rsil w=0.5u l=463u                   $ 6.4 kohm
 XMN6 NLO  NLO  VSSA VSSA sg13_hv_nmos w={w_lo_replica} l=0.45u ng=1                $ LO device replica
 XRF6 NGLO VGLO VSSA rppd w=0.5u l=192u                   $ 100 kohm, 0.5 MHz with XCF6
 XCF6 VGLO VSSA cap_cmim w=44.7u l=44.7u                  $ 3 pF

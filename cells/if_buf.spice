@@ -1,36 +1,30 @@
 * ---------------------------------------------------------------------------
-* if_buf.spice  degenerated common-source IF buffers
+* if_buf.spice  PMOS source-follower IF buffers
 * ---------------------------------------------------------------------------
 * MOS junction areas come from w and ng in the kit model (as, ad left unset).
-* The stages are PMOS in their own n-wells tied to their sources, so body
-* effect does not weaken the degeneration.
+* Each follower sits in its own n-well tied to its source, so there is no body
+* effect and the gain stays near 0.92 into 10 kohm and 1 pF. Degenerated
+* common-source stages gave -49 dBc at 50 mV per side per tone at
+* ss, 1.6 V, -20 C, where their drain resistor left the device in triode.
 
 .subckt if_buf VDDA VSSA OUTA OUTB VBN IFP IFN
 
-* replica current
-XMbn gb VBN VSSA VSSA sg13_hv_nmos w=5u l=2u           $ one VBN unit, 20 uA
-
-* replica of one stage at a twelfth of its width and current
-XRr  VDDA sr VSSA rppd w=0.5u l=46u                     $ 24 kohm, 12x RS
-XMr  gb gb sr sr sg13_hv_pmos w=15u l=0.45u ng=2        $ 1/12 of the stage
-
-* gate bias filter
-XRfb gb gbf VSSA rppd w=0.5u l=20u                      $ 10 kohm
-XCfb gbf VDDA cap_cmim w=20u l=20u                      $ 0.6 pF, corner near 25 MHz is enough behind Rg
+* source reference, two VBN units
+XMbn1 gs VBN VSSA VSSA sg13_hv_nmos w=5u l=2u           $ VBN unit, 20 uA
+XMbn2 gs VBN VSSA VSSA sg13_hv_nmos w=5u l=2u           $ VBN unit, 20 uA
+XMd   gs gs VDDA VDDA sg13_hv_pmos w=10u l=1u ng=1      $ 40 uA diode
 
 * P side
-XCip OUTA gp cap_cmim w=40u l=40u                       $ 2.4 pF, ten times the stage's gate
-XRgp gbf gp VSSA rppd w=0.5u l=46u                      $ 24 kohm, 2.7 MHz corner, settles in 70 ns
-XRsp VDDA sp VSSA rppd w=3u l=22u                       $ 1.9 kohm, gm RS near 4.5
-XMp  IFP gp sp sp sg13_hv_pmos w=180u l=0.45u ng=18     $ 0.24 mA, moderate inversion
-XRdp IFP VSSA VSSA rppd w=2u l=31u                      $ 4.0 kohm, gain near 0 dB with 10 kohm
+XCip OUTA gp cap_cmim w=40u l=40u                       $ 2.4 pF against a bootstrapped gate
+XRgp VSSA gp VSSA rppd w=0.5u l=46u                     $ 24 kohm, 2.7 MHz corner, gate DC at 0 V
+XMsp IFP gs VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8      $ 8x the diode, 0.32 mA
+XMfp VSSA gp IFP IFP sg13_hv_pmos w=360u l=0.45u ng=36  $ wide, low Vov follower
 
 * N side
-XCin OUTB gn cap_cmim w=40u l=40u                       $ as P side
-XRgn gbf gn VSSA rppd w=0.5u l=46u
-XRsn VDDA sn VSSA rppd w=3u l=22u
-XMn  IFN gn sn sn sg13_hv_pmos w=180u l=0.45u ng=18
-XRdn IFN VSSA VSSA rppd w=2u l=31u
+XCin OUTB gn cap_cmim w=40u l=40u
+XRgn VSSA gn VSSA rppd w=0.5u l=46u
+XMsn IFN gs VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8
+XMfn VSSA gn IFN IFN sg13_hv_pmos w=360u l=0.45u ng=36
 
 * wire estimates
 Cw_ifp IFP VSSA 30f

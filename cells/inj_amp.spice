@@ -61,65 +61,76 @@ XGP32     g3_c    g3_t    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minim
 * ---------------------------------------------------------------------------
 * Input coupling and injection-off switch
 * ---------------------------------------------------------------------------
-XCac      sig_ac  DET     cap_cmim w=63.2u l=63.2u                    $ 6 pF, 190 kHz corner on 140 kohm
+XCac      sig_ac  DET     cap_cmim w=63.2u l=63.2u                    $ 6 pF, 0.4 MHz corner on 70 kohm
 
 * series switch
-XSON      sig_ac  inj_c   sig_in VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ under 3 % of the 140 kohm network
-XSOP      sig_ac  inj_t   sig_in VFB    sg13_hv_pmos w=20u  l=0.45u ng=2  $ under 3 % of the 140 kohm network
+XSON      sig_ac  inj_c   sig_in VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ small against the 70 kohm network
+XSOP      sig_ac  inj_t   sig_in VFB    sg13_hv_pmos w=20u  l=0.45u ng=2  $ small against the 70 kohm network
 * The tie switch holds the amplifier side at VFB, which is the VREF level
-* plus the op-amp offset. A tie to VREF itself would drive offset/140 kohm
-* through the VREF filter resistor and move VGRF by a fraction of the offset.
+* plus the op-amp offset. A tie to VREF itself would drive the offset through
+* the input network and the VREF filter resistor and move VGRF.
 XSTN      sig_in  inj_t   VFB    VSSA   sg13_hv_nmos w=10u  l=0.45u ng=1  $ no signal current, 10u is enough
 XSTP      sig_in  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ no signal current, 10u is enough
+* The capacitor side is tied too. Left open, it floated to 0.375 V in
+* injection-off and pulled the summing network 0.49 V low when the series
+* switch closed.
+XSTAN     sig_ac  inj_t   VFB    VSSA   sg13_hv_nmos w=10u  l=0.45u ng=1  $ as XSTN
+XSTAP     sig_ac  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ as XSTP
 
 * ---------------------------------------------------------------------------
 * Lead network
 * ---------------------------------------------------------------------------
-* Ra with Ca puts a zero near 17 MHz, Rb keeps the pole above 100 MHz.
-* Both are the detector roll-off types, so the lead tracks its lag.
-XRa       sig_in  lead    VSSA   rppd w=0.5u l=233.3u                  $ 120 kohm, narrow for low parasitic C
-XCa       sig_in  lead    cap_cmim w=8.56u l=8.56u                    $ 110 fF, lead of about 10 degrees at 10 MHz
-XRb       lead    leg_com VSSA   rppd w=0.5u l=28.92u                  $ 15 kohm
+* Ra with Ca puts a zero near 35 MHz. The lead it gives at 10 MHz offsets
+* most of the loop's lag, so the path sits near -4 degrees.
+XRa       sig_in  lead    VSSA   rppd w=0.5u l=97.04u                 $ 50 kohm, narrow for low parasitic C
+XCa       sig_in  lead    cap_cmim w=11.5u l=11.5u                    $ 200 fF, zero near 16 MHz
+XRb       lead    leg_com VSSA   rppd w=0.5u l=16.27u                 $ 8.5 kohm
 
 * ---------------------------------------------------------------------------
 * Gain code legs
 * ---------------------------------------------------------------------------
 * A leg whose bit is low returns to VFB instead of the summing node. Its
-* current then depends on the output, which gives a code-dependent feedback
-* term and near-equal dB steps. Every leg switch is sized in proportion to
-* the leg conductance (unit 90 kohm), so the ratios hold over corners.
-XRL       leg_com leg_f   VSSA   rppd w=1u l=22.94u                    $ 15 units, 6.0 kohm, always on
-XRL0      leg_com leg_0   VSSA   rppd w=1u l=173.8u                    $ 2 units, 45 kohm
-XRL1      leg_com leg_1   VSSA   rppd w=1u l=86.79u                    $ 4 units, 22.5 kohm
-XRL2      leg_com leg_2   VSSA   rppd w=1u l=43.26u                    $ 8 units, 11.25 kohm
-XRL3      leg_com leg_3   VSSA   rppd w=1u l=21.49u                    $ 16 units, 5.625 kohm
+* current then depends on the output, and this feedback term bends the
+* linear leg sum into near-equal dB steps (0.7 to 0.9 dB). The ratios
+* Rin/Runit = 0.23 and Rf/Runit = 0.08 with 8 fixed units set that shape.
+* Every leg switch is sized in proportion to the leg conductance (1 um a
+* unit), so the ratios hold over corners.
+*
+* Keep the unit at 256 kohm or below. The end capacitance of each rppd leg
+* moves between vin_n and VFB with its bit, and with a 512 kohm unit the
+* bit 0 leg alone gave 10 MHz steps of 0.4 to 1.2 dB.
+XRL       leg_com leg_f   VSSA   rppd w=0.5u l=62.00u                 $ 8 units, 32 kohm, always on
+XRL0      leg_com leg_0   VSSA   rppd w=0.5u l=497.94u                $ 1 unit, 256 kohm
+XRL1      leg_com leg_1   VSSA   rppd w=0.5u l=248.84u                $ 2 units, 128 kohm
+XRL2      leg_com leg_2   VSSA   rppd w=0.5u l=124.28u                $ 4 units, 64 kohm
+XRL3      leg_com leg_3   VSSA   rppd w=0.5u l=62.00u                 $ 8 units, 32 kohm
 
 * always-on dummy of the fixed leg
-XLFN      leg_f   VDDA    vin_n  VSSA   sg13_hv_nmos w=37.5u l=0.45u ng=4 $ 15/16 of the bit 3 switch
-XLFP      leg_f   VSSA    vin_n  VFB    sg13_hv_pmos w=37.5u l=0.45u ng=4 $ 15/16 of the bit 3 switch
+XLFN      leg_f   VDDA    vin_n  VSSA   sg13_hv_nmos w=8u  l=0.45u ng=1 $ 8 units
+XLFP      leg_f   VSSA    vin_n  VFB    sg13_hv_pmos w=8u  l=0.45u ng=1 $ 8 units
 
-XL0XN     leg_0   g0_t    vin_n  VSSA   sg13_hv_nmos w=5u   l=0.45u ng=1  $ 2 units
-XL0XP     leg_0   g0_c    vin_n  VFB    sg13_hv_pmos w=5u   l=0.45u ng=1  $ 2 units
-XL0FN     leg_0   g0_c    VFB    VSSA   sg13_hv_nmos w=5u   l=0.45u ng=1  $ 2 units
-XL0FP     leg_0   g0_t    VFB    VFB    sg13_hv_pmos w=5u   l=0.45u ng=1  $ 2 units
+XL0XN     leg_0   g0_t    vin_n  VSSA   sg13_hv_nmos w=1u  l=0.45u ng=1 $ 1 unit
+XL0XP     leg_0   g0_c    vin_n  VFB    sg13_hv_pmos w=1u  l=0.45u ng=1 $ 1 unit
+XL0FN     leg_0   g0_c    VFB    VSSA   sg13_hv_nmos w=1u  l=0.45u ng=1 $ 1 unit
+XL0FP     leg_0   g0_t    VFB    VFB    sg13_hv_pmos w=1u  l=0.45u ng=1 $ 1 unit
 
-XL1XN     leg_1   g1_t    vin_n  VSSA   sg13_hv_nmos w=10u  l=0.45u ng=1  $ 4 units
-XL1XP     leg_1   g1_c    vin_n  VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ 4 units
-XL1FN     leg_1   g1_c    VFB    VSSA   sg13_hv_nmos w=10u  l=0.45u ng=1  $ 4 units
-XL1FP     leg_1   g1_t    VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ 4 units
+XL1XN     leg_1   g1_t    vin_n  VSSA   sg13_hv_nmos w=2u  l=0.45u ng=1 $ 2 units
+XL1XP     leg_1   g1_c    vin_n  VFB    sg13_hv_pmos w=2u  l=0.45u ng=1 $ 2 units
+XL1FN     leg_1   g1_c    VFB    VSSA   sg13_hv_nmos w=2u  l=0.45u ng=1 $ 2 units
+XL1FP     leg_1   g1_t    VFB    VFB    sg13_hv_pmos w=2u  l=0.45u ng=1 $ 2 units
 
-XL2XN     leg_2   g2_t    vin_n  VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ 8 units
-XL2XP     leg_2   g2_c    vin_n  VFB    sg13_hv_pmos w=20u  l=0.45u ng=2  $ 8 units
-XL2FN     leg_2   g2_c    VFB    VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ 8 units
-XL2FP     leg_2   g2_t    VFB    VFB    sg13_hv_pmos w=20u  l=0.45u ng=2  $ 8 units
+XL2XN     leg_2   g2_t    vin_n  VSSA   sg13_hv_nmos w=4u  l=0.45u ng=1 $ 4 units
+XL2XP     leg_2   g2_c    vin_n  VFB    sg13_hv_pmos w=4u  l=0.45u ng=1 $ 4 units
+XL2FN     leg_2   g2_c    VFB    VSSA   sg13_hv_nmos w=4u  l=0.45u ng=1 $ 4 units
+XL2FP     leg_2   g2_t    VFB    VFB    sg13_hv_pmos w=4u  l=0.45u ng=1 $ 4 units
 
-XL3XN     leg_3   g3_t    vin_n  VSSA   sg13_hv_nmos w=40u  l=0.45u ng=4  $ 16 units
-XL3XP     leg_3   g3_c    vin_n  VFB    sg13_hv_pmos w=40u  l=0.45u ng=4  $ 16 units
-XL3FN     leg_3   g3_c    VFB    VSSA   sg13_hv_nmos w=40u  l=0.45u ng=4  $ 16 units
-XL3FP     leg_3   g3_t    VFB    VFB    sg13_hv_pmos w=40u  l=0.45u ng=4  $ 16 units
+XL3XN     leg_3   g3_t    vin_n  VSSA   sg13_hv_nmos w=8u  l=0.45u ng=1 $ 8 units
+XL3XP     leg_3   g3_c    vin_n  VFB    sg13_hv_pmos w=8u  l=0.45u ng=1 $ 8 units
+XL3FN     leg_3   g3_c    VFB    VSSA   sg13_hv_nmos w=8u  l=0.45u ng=1 $ 8 units
+XL3FP     leg_3   g3_t    VFB    VFB    sg13_hv_pmos w=8u  l=0.45u ng=1 $ 8 units
 
-* feedback resistor, sets the nominal gain with Ra and Rb
-XRf       VFB     vin_n   VSSA   rppd w=1u l=84.7u                     $ 22 kohm, -0.08 at code 8
+* feedback resistor, sets the path gain with Ra and Rb
+XRf       VFB     vin_n   VSSA   rppd w=1u l=79.63u                   $ 20.6 kohm, -0.16 at code 8
 
 * ---------------------------------------------------------------------------
 * Op-amp bias
@@ -130,24 +141,26 @@ XMB1      pbias   VBN     VSSA   VSSA   sg13_hv_nmos w=5u   l=2u   ng=1  $ VBN u
 XMB2      pbias   pbias   VDDA   VDDA   sg13_hv_pmos w=10u  l=2u   ng=1  $ diode for 20 uA
 XMB3      nbias   pbias   VDDA   VDDA   sg13_hv_pmos w=10u  l=2u   ng=1  $ 20 uA into the tail diode
 XMB4      nbias   nbias   VSSA   VSSA   sg13_hv_nmos w=40u  l=0.5u ng=4  $ wide diode, low Vdsat
-XMT       tail    nbias   VSSA   VSSA   sg13_hv_nmos w=120u l=0.5u ng=12 $ 3x diode, 60 uA tail
+XMT       tail    nbias   VSSA   VSSA   sg13_hv_nmos w=300u l=0.5u ng=30  $ 7.5x diode, 150 uA tail
 
 * ---------------------------------------------------------------------------
 * Op-amp first stage
 * ---------------------------------------------------------------------------
-* vin_n drives the diode side so the stage inverts from the summing node
-XM1       d1      vin_n   tail   VSSA   sg13_hv_nmos w=200u l=0.5u ng=20 $ weak inversion at 30 uA
-XM2       d2      VREF    tail   VSSA   sg13_hv_nmos w=200u l=0.5u ng=20 $ weak inversion at 30 uA
-XM3       d1      d1      VDDA   VDDA   sg13_hv_pmos w=6u   l=0.5u ng=1  $ mirror load, XM5 density at 30 uA
-XM4       d2      d1      VDDA   VDDA   sg13_hv_pmos w=6u   l=0.5u ng=1  $ mirror load, XM5 density at 30 uA
+* vin_n drives the diode side so the stage inverts from the summing node.
+* The pair is kept small because vin_n sits at 20 to 30 kohm, and the gate
+* capacitance of a 200 um pair put a pole near 30 MHz into the loop.
+XM1       d1      vin_n   tail   VSSA   sg13_hv_nmos w=40u  l=0.5u ng=4   $ 75 uA
+XM2       d2      VREF    tail   VSSA   sg13_hv_nmos w=40u  l=0.5u ng=4   $ 75 uA
+XM3       d1      d1      VDDA   VDDA   sg13_hv_pmos w=15u  l=0.5u ng=1   $ mirror load, XM5 density
+XM4       d2      d1      VDDA   VDDA   sg13_hv_pmos w=15u  l=0.5u ng=1   $ mirror load, XM5 density
 
 * ---------------------------------------------------------------------------
 * Op-amp output stage
 * ---------------------------------------------------------------------------
-XM5       VGRF    d2      VDDA   VDDA   sg13_hv_pmos w=200u l=0.5u ng=20 $ 1 mA, density of XM3
-XM6       VGRF    VBN     VSSA   VSSA   sg13_hv_nmos w=250u l=2u   ng=10 $ 50 VBN units, 1 mA
-XRz       d2      comp    VSSA   rppd w=2u l=26u                       $ 3.4 kohm, zero below the output pole
-XCc       comp    VGRF    cap_cmim w=43u l=43u                        $ 2.8 pF Miller, 70 deg in the gate load
+XM5       VGRF    d2      VDDA   VDDA   sg13_hv_pmos w=240u l=0.5u ng=24  $ 1.2 mA, density of XM3
+XM6       VGRF    VBN     VSSA   VSSA   sg13_hv_nmos w=300u l=2u   ng=12  $ 60 VBN units, 1.2 mA
+XRz       d2      comp    VSSA   rppd w=2u l=19.79u                   $ 2.6 kohm, zero below the output pole
+XCc       comp    VGRF    cap_cmim w=38.3u l=38.3u                    $ 2.2 pF Miller, 64 deg in the gate load
 
 * ---------------------------------------------------------------------------
 * Wire loads

@@ -11,24 +11,25 @@
 * Dual-gate cells
 * ---------------------------------------------------------------------------
 
-* RF devices sit at about 11.7 uA/um on-current, where a3 stays negative at
-* every corner. The LO devices are three times wider, so the RF drain stays
-* above saturation at a low LO gate bias and OUTA keeps its headroom.
+* RF devices run near 21 uA/um at the LO peak, well above their gm3 null,
+* so their a3 keeps its sign at every corner. The LO devices are four times
+* wider and switch with a low overdrive, so the RF drain keeps about 0.2 V
+* above saturation at the LO peak.
 
 * cell pa: RF+ under LO+
-Xrf_pa  d_pa  grf_pa  VSSA  VSSA  sg13_hv_nmos  w=64u   l=0.45u  ng=8   $ 0.75 mA on, 11.7 uA/um
+Xrf_pa  d_pa  grf_pa  VSSA  VSSA  sg13_hv_nmos  w=48u   l=0.45u  ng=6   $ 1.0 mA at the LO peak
 Xlo_pa  OUTA  glo_p   d_pa  VSSA  sg13_hv_nmos  w=192u  l=0.45u  ng=24  $ low Vov switch
 
 * cell na: RF- under LO-
-Xrf_na  d_na  grf_na  VSSA  VSSA  sg13_hv_nmos  w=64u   l=0.45u  ng=8   $ 0.75 mA on, 11.7 uA/um
+Xrf_na  d_na  grf_na  VSSA  VSSA  sg13_hv_nmos  w=48u   l=0.45u  ng=6   $ 1.0 mA at the LO peak
 Xlo_na  OUTA  glo_n   d_na  VSSA  sg13_hv_nmos  w=192u  l=0.45u  ng=24  $ low Vov switch
 
 * cell pb: RF+ under LO-
-Xrf_pb  d_pb  grf_pb  VSSA  VSSA  sg13_hv_nmos  w=64u   l=0.45u  ng=8   $ 0.75 mA on, 11.7 uA/um
+Xrf_pb  d_pb  grf_pb  VSSA  VSSA  sg13_hv_nmos  w=48u   l=0.45u  ng=6   $ 1.0 mA at the LO peak
 Xlo_pb  OUTB  glo_n   d_pb  VSSA  sg13_hv_nmos  w=192u  l=0.45u  ng=24  $ low Vov switch
 
 * cell nb: RF- under LO+
-Xrf_nb  d_nb  grf_nb  VSSA  VSSA  sg13_hv_nmos  w=64u   l=0.45u  ng=8   $ 0.75 mA on, 11.7 uA/um
+Xrf_nb  d_nb  grf_nb  VSSA  VSSA  sg13_hv_nmos  w=48u   l=0.45u  ng=6   $ 1.0 mA at the LO peak
 Xlo_nb  OUTB  glo_p   d_nb  VSSA  sg13_hv_nmos  w=192u  l=0.45u  ng=24  $ low Vov switch
 
 * ---------------------------------------------------------------------------
@@ -37,32 +38,48 @@ Xlo_nb  OUTB  glo_p   d_nb  VSSA  sg13_hv_nmos  w=192u  l=0.45u  ng=24  $ low Vo
 
 * One rsil row of 14 segments, interleaved a b a b. The end dummies have both
 * terminals on VDDA and carry no current.
-Xrl_dl   VDDA   VDDA   VSSA  rsil  w=2u  l=53.6u  $ end dummy
-Xrl_a1   VDDA   la1    VSSA  rsil  w=2u  l=53.6u  $ 6 x 192 ohm = 1.15 kohm
-Xrl_b1   VDDA   lb1    VSSA  rsil  w=2u  l=53.6u  $ 6 x 192 ohm = 1.15 kohm
-Xrl_a2   la1    la2    VSSA  rsil  w=2u  l=53.6u
-Xrl_b2   lb1    lb2    VSSA  rsil  w=2u  l=53.6u
-Xrl_a3   la2    la3    VSSA  rsil  w=2u  l=53.6u
-Xrl_b3   lb2    lb3    VSSA  rsil  w=2u  l=53.6u
-Xrl_a4   la3    la4    VSSA  rsil  w=2u  l=53.6u
-Xrl_b4   lb3    lb4    VSSA  rsil  w=2u  l=53.6u
-Xrl_a5   la4    la5    VSSA  rsil  w=2u  l=53.6u
-Xrl_b5   lb4    lb5    VSSA  rsil  w=2u  l=53.6u
-Xrl_a6   la5    OUTA   VSSA  rsil  w=2u  l=53.6u
-Xrl_b6   lb5    OUTB   VSSA  rsil  w=2u  l=53.6u
-Xrl_dr   VDDA   VDDA   VSSA  rsil  w=2u  l=53.6u  $ end dummy
+Xrl_dl   VDDA   VDDA   VSSA  rsil  w=2u  l=112u  $ end dummy
+Xrl_a1   VDDA   la1    VSSA  rsil  w=2u  l=112u  $ 6 x 400 ohm = 2.4 kohm
+Xrl_b1   VDDA   lb1    VSSA  rsil  w=2u  l=112u  $ 6 x 400 ohm = 2.4 kohm
+Xrl_a2   la1    la2    VSSA  rsil  w=2u  l=112u
+Xrl_b2   lb1    lb2    VSSA  rsil  w=2u  l=112u
+Xrl_a3   la2    la3    VSSA  rsil  w=2u  l=112u
+Xrl_b3   lb2    lb3    VSSA  rsil  w=2u  l=112u
+Xrl_a4   la3    la4    VSSA  rsil  w=2u  l=112u
+Xrl_b4   lb3    lb4    VSSA  rsil  w=2u  l=112u
+Xrl_a5   la4    la5    VSSA  rsil  w=2u  l=112u
+Xrl_b5   lb4    lb5    VSSA  rsil  w=2u  l=112u
+Xrl_a6   la5    OUTA   VSSA  rsil  w=2u  l=112u
+Xrl_b6   lb5    OUTB   VSSA  rsil  w=2u  l=112u
+Xrl_dr   VDDA   VDDA   VSSA  rsil  w=2u  l=112u  $ end dummy
 
-* PMOS bleeds carry 60 % of each output's DC, so the rsil loads keep their
-* gain with half the drop. A constant-gm current rises up to 1.6 times at the
-* slow corners and the full drop left no headroom at 1.6 V.
-Xbl_a   OUTA  VBP  VDDA  VDDA  sg13_hv_pmos  w=270u  l=2u  ng=27  $ 27 VBP units, 0.54 mA
-Xbl_b   OUTB  VBP  VDDA  VDDA  sg13_hv_pmos  w=270u  l=2u  ng=27  $ 27 VBP units, 0.54 mA
+* PMOS bleeds carry most of the core's DC, so the loads only set the gain.
+* A common-mode loop sets their gates so that the output common mode sits at
+* VGLO, which keeps the LO devices saturated at the LO peak. Bleeds from a
+* fixed bias let the load drop swing from 0.25 to 0.8 V over the corners,
+* because the core's current and the bleed current scale differently.
+Xbl_a   OUTA  bg    VDDA   VDDA  sg13_hv_pmos  w=800u  l=1u  ng=80  $ up to 1.2 mA at 0.4 V
+Xbl_b   OUTB  bg    VDDA   VDDA  sg13_hv_pmos  w=800u  l=1u  ng=80  $ up to 1.2 mA at 0.4 V
+
+Xrs_a   OUTA  cm    VSSA   rppd  w=0.5u  l=154u  $ 80 kohm, 0.3 dB load
+Xrs_b   OUTB  cm    VSSA   rppd  w=0.5u  l=154u  $ 80 kohm, 0.3 dB load
+
+* loop bias, 4 uA tail
+Xcb_p   cbn   VBP   VDDA   VDDA  sg13_hv_pmos  w=10u  l=2u  ng=1  $ VBP unit, 20 uA
+Xcb_n   cbn   cbn   VSSA   VSSA  sg13_hv_nmos  w=20u  l=2u  ng=2
+Xct     ctail cbn   VSSA   VSSA  sg13_hv_nmos  w=4u   l=2u  ng=1  $ a fifth of the diode
+
+* loop amplifier, bg rises with the common mode
+Xc1     c1    cm    ctail  VSSA  sg13_hv_nmos  w=10u  l=1u  ng=1
+Xc2     bg    VGLO  ctail  VSSA  sg13_hv_nmos  w=10u  l=1u  ng=1
+Xc3     c1    c1    VDDA   VDDA  sg13_hv_pmos  w=2u   l=1u  ng=1  $ bleed density at balance
+Xc4     bg    c1    VDDA   VDDA  sg13_hv_pmos  w=2u   l=1u  ng=1
 
 * LO and RF sum products are filtered here, because their common-mode swing
 * on OUTA pushes the LO devices into triode.
-Xcf_a   OUTA  VSSA  cap_cmim  w=16.3u  l=16.3u  $ 0.4 pF
-Xcf_b   OUTB  VSSA  cap_cmim  w=16.3u  l=16.3u  $ 0.4 pF
-Xcf_d   OUTA  OUTB  cap_cmim  w=14.1u  l=14.1u  $ 0.3 pF, IF pole near 150 MHz
+Xcf_a   OUTA  VSSA  cap_cmim  w=13.3u  l=13.3u  $ 0.27 pF
+Xcf_b   OUTB  VSSA  cap_cmim  w=13.3u  l=13.3u  $ 0.27 pF
+Xcf_d   OUTA  OUTB  cap_cmim  w=11.5u  l=11.5u  $ 0.2 pF, IF pole near 150 MHz
 
 * ---------------------------------------------------------------------------
 * RF gate network
@@ -91,18 +108,5 @@ Xrl_p   VGLO  glo_p   VSSA  rppd  w=1u  l=4u  $ 1.1 kohm
 Xrl_n   VGLO  glo_n   VSSA  rppd  w=1u  l=4u  $ 1.1 kohm
 
 Xrt_lo  LOP   LON     VSSA  rppd  w=2u  l=3.54u  $ 400 ohm input with bias resistors
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-Cw_outa  OUTA  VSSA  30f  $ wire estimate
-Cw_outb  OUTB  VSSA  30f  $ wire estimate
-Cw_vgrf  VGRF  VSSA  30f  $ wire estimate
-Cw_vglo  VGLO  VSSA  20f  $ wire estimate
-Cw_rfp   RFP   VSSA  20f  $ wire estimate
-Cw_rfn   RFN   VSSA  20f  $ wire estimate
-Cw_lop   LOP   VSSA  20f  $ wire estimate
-Cw_lon   LON   VSSA  20f  $ wire estimate
 
 .ends mix_core

@@ -11,6 +11,7 @@ inj_amp injection path, DET to VGRF at 10 MHz, injection on and off
 * Supplies and bias
 * ---------------------------------------------------------------------------
 Vdda      vdda    0       {vdd}
+Vamp      vamp    0       {vdd}
 Vbsup     vbsup   0       {vdd}
 Xbias     vbsup   0       vbn     vbp     vref    vbd     vglo    bias_cgm
 
@@ -37,7 +38,8 @@ Rg3       g3      g3_pin  1k
 * ---------------------------------------------------------------------------
 * Block and gate network
 * ---------------------------------------------------------------------------
-Xdut      vdda    0       det     vref    inj_pin g0_pin  g1_pin  g2_pin  g3_pin  vbn  vgrf  vgrf  inj_amp
+* own supply so that the block current reads apart from the core's
+Xdut      vamp    0       det     vref    inj_pin g0_pin  g1_pin  g2_pin  g3_pin  vbn  vgrf  vgrf  inj_amp
 * the core's gate network, RF and LO pins through their baluns
 Rrf       rfs     0       50
 Xrfbal    rfs     0       rfp     rfn     balun_lattice rdiff=200 f0=905meg cpin=0.45p
@@ -66,6 +68,10 @@ let amp_on = 0
 let amp_off = 1
 let idd_on = 0
 let idd_off = 0
+let iamp_on = 0
+let step_max = 0
+let step_min = 100
+let gdb_last = 0
 
 * ---------------------------------------------------------------------------
 * Small-signal path at every code
@@ -88,6 +94,17 @@ while code < 16
   echo "code_gain_c$&code = $&gmag"
   echo "code_gain_db_c$&code = $&gdb"
   echo "code_phase_deg_c$&code = $&gph"
+  if code > 0
+    let step = gdb - gdb_last
+    echo "code_step_db_c$&code = $&step"
+    if step > step_max
+      let step_max = step
+    end
+    if step < step_min
+      let step_min = step
+    end
+  end
+  let gdb_last = gdb
   if code = 0
     let gain_c0 = gmag
     let phase_c0 = gph
@@ -109,6 +126,8 @@ echo "path_gain_c15 = $&gain_c15"
 echo "path_phase_c0_deg = $&phase_c0"
 echo "path_phase_c8_deg = $&phase_c8"
 echo "path_phase_c15_deg = $&phase_c15"
+echo "path_step_max_db = $&step_max"
+echo "path_step_min_db = $&step_min"
 
 * ---------------------------------------------------------------------------
 * Transient at code 8, injection on then off
@@ -125,6 +144,7 @@ while state < 2
   tran 0.5n 3u 0 0.5n
   meas tran vgrf_avg avg v(vgrf) from = 2u to = 3u
   meas tran idd_avg avg i(vdda) from = 2u to = 3u
+  meas tran iamp_avg avg i(vamp) from = 2u to = 3u
   let vcos = v(vgrf) * cos(2 * pi * 10meg * time)
   let vsin = v(vgrf) * sin(2 * pi * 10meg * time)
   meas tran icos integ vcos from = 2u to = 3u
@@ -133,14 +153,16 @@ while state < 2
   if state = 0
     let vgrf_on = vgrf_avg
     let amp_on = amp10
-    let idd_on = -idd_avg
+    let idd_on = -idd_avg - iamp_avg
+    let iamp_on = -iamp_avg
   else
     let vgrf_off = vgrf_avg
     let amp_off = amp10
-    let idd_off = -idd_avg
+    let idd_off = -idd_avg - iamp_avg
   end
   let vgrf_avg = 0
   let idd_avg = 0
+  let iamp_avg = 0
   let icos = 0
   let isin = 0
   let state = state + 1
@@ -152,6 +174,7 @@ let amp_off_uv = amp_off * 1e6
 let supp_db = db(amp_on / amp_off)
 let idd_ma = idd_on * 1000
 let idd_off_ma = idd_off * 1000
+let amp_idd_ma = iamp_on * 1000
 echo "vgrf_dc_on_v = $&vgrf_on"
 echo "vgrf_shift_mv = $&shift_mv"
 echo "vgrf_10m_on_mv = $&amp_on_mv"
@@ -159,5 +182,6 @@ echo "vgrf_10m_off_uv = $&amp_off_uv"
 echo "off_suppression_db = $&supp_db"
 echo "idd_ma = $&idd_ma"
 echo "idd_off_ma = $&idd_off_ma"
+echo "amp_idd_ma = $&amp_idd_ma"
 .endc
 .end
