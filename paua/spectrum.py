@@ -73,3 +73,42 @@ def suppression_db(off, on):
 def source_amplitude(dbm):
     """Open-circuit peak voltage of a 50 ohm source of this available power."""
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def phasors(samples, period, frequencies, start=0.0):
+    """Complex peak amplitude of each frequency, phase referred to t = 0.
+
+    A tone A cos(w t + phi) gives A exp(j phi) whatever window start it
+    was sampled from.
+    """
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.fft.rfft(samples) / samples.size
+    values = []
+    for frequency in frequencies:
+        cycles = frequency * period
+        index = int(round(cycles))
+        if abs(cycles - index) > 1e-6 or index < 1 or index >= spectrum.size:
+            raise MeasurementError(
+                f"{frequency:.6g} Hz is not on a bin of a {period:.4g} s period")
+        values.append(2 * spectrum[index]
+                      * np.exp(-2j * np.pi * frequency * start))
+    return np.array(values)
+
+
+def fit_phasor(time, signal, start, period, frequency, harmonics=3, order=2):
+    """Phasor of a tone riding on a slow settle, by least squares.
+
+    A polynomial of the given order takes the settle, so a drift across the
+    window does not leak into the tone. The phase is referred to t = 0.
+    """
+    grid = start + period * np.arange(4096) / 4096
+    samples = resample(time, signal, start, period, points=4096)
+    span = (grid - start) / period
+    columns = [span ** k for k in range(order + 1)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * k * frequency * grid),
+                    np.sin(2 * np.pi * k * frequency * grid)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples,
+                                   rcond=None)
+    cosine, sine = solution[order + 1], solution[order + 2]
+    return complex(cosine, -sine)

@@ -1,0 +1,49 @@
+paua-mixer injection balance, needed against delivered
+* ---------------------------------------------------------------------------
+* balance.sp  needed and delivered injection at the IMD3 products
+* ---------------------------------------------------------------------------
+.include benches/lib/baluns.inc
+.include benches/lib/gain_code.inc
+.include benches/lib/rf_source.inc
+.include benches/lib/lo_source.inc
+.include benches/lib/pins.inc
+.include benches/lib/supplies.inc
+
+* ---------------------------------------------------------------------------
+* Blocks
+* ---------------------------------------------------------------------------
+* The blocks are joined as in paua_mixer, except that a bench source sits
+* between the amplifier's output and the core's VGRF pin. It is 0 V except
+* in the known-injection window, and the amplifier senses its own side, so
+* its loop does not remove the injection.
+Xbias vdda 0 vbn vbp vref vbd vglo bias_cgm
+Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp outa outb mix_core
+Xdet  vdda 0 rfp rfn vbd det det_sq
+Xamp  vdda 0 det vref injoff g0 g1 g2 g3 vbn vamp vamp inj_amp
+Xbuf  vdda 0 outa outb vbn ifp ifn if_buf
+
+* known injection, 2 mV peak at 10 MHz between 600 and 950 ns, zero
+* phase at t = 0, gated by a 5 ns envelope so that it starts and stops cleanly
+.param binj=2m
+Venv env 0 pwl(0 0 600n 0 605n 1 945n 1 950n 0)
+Bknown vamp vgrf V = {binj} * v(env) * sin(2 * 3.14159265358979 * 10e6 * time)
+
+* injection-off pin, a static VDDA-level input through 1 kohm:
+* off until 950 ns, normal after
+Vinjoff injoff_s 0 pwl(0 {vdd} 950n {vdd} 951n 0)
+Rinjoff injoff_s injoff 1k
+
+* ---------------------------------------------------------------------------
+* Operating point
+* ---------------------------------------------------------------------------
+.nodeset v(vref)=0.9 v(vgrf)=0.9 v(vamp)=0.9 v(xamp.vin_n)=0.9
++ v(xamp.sig_in)=0.9 v(xamp.lead)=0.9 v(xamp.leg_com)=0.9
+
+.control
+set noaskquit
+option method=gear reltol=1e-5 vntol=1n abstol=1p
+save v(ifp) v(ifn) v(vgrf) v(xcore.d_pa) v(xcore.glo_p) @n.xcore.xrf_pa.nsg13_hv_nmos[ids] @n.xcore.xrf_pa.nsg13_hv_nmos[vdss]
+tran 25p 1300n 0 25p
+write balance.raw v(ifp) v(ifn) v(vgrf) v(xcore.d_pa) v(xcore.glo_p) @n.xcore.xrf_pa.nsg13_hv_nmos[ids] @n.xcore.xrf_pa.nsg13_hv_nmos[vdss]
+.endc
+.end
