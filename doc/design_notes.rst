@@ -133,6 +133,46 @@ up to about 1.3 dB from the best amplitude. Injection-off moved VGRF by
 0.5 uV and left 0.2 uV of 10 MHz at VGRF. The legs still need resizing for
 the new ratio.
 
+1.11 Gain-code ladder resized
+-----------------------------
+
+The redesigned detector gives about 3 mV of 10 MHz and the core needs about
+0.45 mV at VGRF, so the path must run from about 0.075 at code 0 to 0.30 at
+code 15 in steps of at most 1 dB. With the legs scaled up from the old unit,
+a 512 kohm unit gave the right range (0.098 to 0.39 at tt_1v80_27C), but the
+10 MHz steps alternated between 0.4 and 1.2 dB. The cause was the end
+capacitance of each rppd leg (about 47 fF on the bit 0 leg), which moves
+between vin_n and VFB with its bit. The same sizes with ideal resistors
+gave smooth steps of 0.70 to 0.92 dB. The unit is now 256 kohm, with 8
+fixed units, Rf 20.6 kohm and an input of Ra 50 kohm plus Rb 8.5 kohm. The
+input pair shrank from 200 um to 40 um because its gate capacitance put a
+pole near 30 MHz into the loop at the higher summing-node impedance, and
+the tail rose to 150 uA and the output stage to 1.2 mA. Ca is 90 fF and the
+Miller network 2.6 kohm with 2.2 pF.
+
+The path then gave the figures below (signoff sim tests/blocks.toml
+injpath, four corners).
+
+=============  ==========  ==========  ============  ==============  ===============
+Corner         Code 0      Code 15     Steps (dB)    Phase 4 to 11   Phase 0 to 15
+=============  ==========  ==========  ============  ==============  ===============
+tt_1v80_27C    0.0747      0.292       0.63 to 0.96  -4.3 to -1.6    -7.5 to -1.1
+ss_1v60_m20C   0.0739      0.285       0.65 to 0.95  -3.1 to -0.9    -5.8 to -0.4
+ss_1v60_85C    0.0737      0.285       0.65 to 0.96  -6.8 to -4.2    -9.9 to -3.7
+ff_2v00_85C    0.0754      0.303       0.65 to 1.00  -7.5 to -4.0    -11.9 to -3.3
+=============  ==========  ==========  ============  ==============  ===============
+
+The block draws 1.37 mA at tt_1v80_27C. Injection-off moved VGRF by 0.4 uV
+and left 0.18 uV of 10 MHz. The worst phase margin over the 16 codes was
+64.0 degrees at tt_1v80_27C and 66.2 to 67.0 degrees at the other corners
+(signoff sim signoff/paua.toml stab), and the tail headroom at
+ff_2v00_85C fell from 171 to 64 mV with the larger tail current. The phase still misses its window at
+ff_2v00_85C (code 11 at -7.5 degrees, codes 13 to 15 below -9 degrees).
+Phase falls with code at every corner because the legs that return to VFB
+carry less of the feedback at high codes, and the loop is slowest at the hot
+corners. The input impedance at 10 MHz fell from about 60 to 52 kohm, which
+loads the detector a little more.
+
 2. Benches and tools
 ====================
 
@@ -200,6 +240,229 @@ law departs most from square.
 ------------------------------------------
 
 signoff noted that the operating points of twotone, gain, loleak, detmon and
-stab converged only through ngspice's transient fallback. The benches take
-their figures after long settling, so the figures stand, but node sets for
-the bias loop and the amplifier's summing node are still to be added.
+stab converged only through ngspice's transient fallback. Node sets on the
+bias loop, the amplifier's summing network, the outputs and the mode
+shifters made every bench converge directly only when each value lay within
+a few millivolts of that corner's own solution, and no single set served all
+four corners once the core and buffer changed. Block by block at
+ss_1v60_m20C, the bias with the core, the detector, the buffer or the
+amplifier each converged by gmin stepping, but all of them together failed
+gmin and source stepping. A shunt of 1 Tohm from every node to ground
+(option rshunt) with 500 first iterations (itl1) lets gmin stepping converge
+at all four corners (op-only copy of the gain bench, signoff sim). The
+shunt conducts 1 pA per volt, so no figure moves. It is set in [spice]
+options of every configuration.
+
+3.4 Slow settling of the buffer's gate bias
+--------------------------------------------
+
+The first balance runs read the core's IMD3 phasor in successive 200 ns
+windows of one transient, and it kept moving (0.36, 0.22, 0.18 and 0.16 mV at
+5 MHz from 100 to 400 ns, tt_1v80_27C). When the LO starts, the core's
+average current falls and OUTA stepped up by 0.25 V. The step coupled through
+the buffer's 2.4 pF input capacitors onto both gates, and the charge returned
+through 24 kohm and the 20 uA replica with its 24 kohm degeneration, a time
+constant near 350 ns. The buffer's bias, and with it the buffer's share of
+the IMD3, were still settling in the two-tone case's injection-off window.
+The common-mode loop of 3.5 now holds OUTA at the same level with and without
+the LO, and the buffer's gates are biased straight from VSSA (3.6).
+
+3.5 Load drop against fixed bleeds
+----------------------------------
+
+With the RF devices at 21 uA/um the gain needs a larger load, and bleeds from
+VBP carrying 75 % of the DC left the load drop to the difference of two
+currents that scale differently. At ff, -20 C the drop fell to 0.25 V and the
+bleeds entered triode (gain 2.7 dB, IMD3 -37 dBc), and at ss_1v60_85C it grew
+to 0.76 V (runs of the core with the bias, detector and buffer at six
+corners). The bleeds' gates are now driven by a common-mode loop (sense
+resistors of 80 kohm, a five-transistor amplifier with a 4 uA tail) that
+holds the output common mode at VGLO. OUTA then sits between 0.91 and 1.15 V
+at every corner, and the load (2.4 kohm) sets the gain alone. The loop, broken
+at the amplifier's input with the LO static, has 8 MHz of unity gain and
+about 80 degrees of phase margin at tt_1v80_27C, ss_1v60_85C and ff_2v00_85C.
+
+3.6 Buffer linearity at the slow corners
+----------------------------------------
+
+The degenerated common-source buffer gave -70.9 dBc at typical but -48.6 dBc
+at ss_1v60_m20C and -56.1 dBc at ss_1v60_85C with 50 mV per side per tone at
+its input (buffer alone with the bias block, 800 ns transient), which was
+larger than the core's own IMD3 there. Its drain resistor left the PMOS in
+triode at 1.6 V once the constant-gm current rose. A PMOS follower in its own
+well, with a 0.32 mA source, gave -95.7 dBc at typical and -82.0 dBc at
+ss_1v60_m20C in the same run, for 0.7 dB of loss. The buffer is now that
+follower, and the core's load grew to pay for the loss.
+
+3.7 Injection amplifier input floating in injection-off
+-------------------------------------------------------
+
+In the balance bench at tt_1v80_27C the switch from injection-off to normal
+stepped VGRF by 40 mV, which then decayed over a microsecond. With the series
+switch open, the amplifier side of the 6 pF input capacitor (sig_ac) had no
+DC path. The operating point left it at 0.375 V instead of VREF, and closing
+the switch pulled the summing network 0.49 V low. The normal-mode window of
+the two-tone case was read during that decay. The tie switch now holds sig_ac
+as well as sig_in at VFB in injection-off, so the capacitor is charged to
+the detector's level before the switch closes.
+
+3.8 Tracking over corners, three attempts
+-----------------------------------------
+
+The need is the 10 MHz phasor at VGRF that cancels an IMD3 product, taken
+from the core's response to a known injection with the LO switching. The
+attempts below were judged on that balance before any two-tone run. In the
+first two, the need came from a reduced balance deck (core, bias, detector
+and buffer, with VGRF held at VREF through 20 ohm and the known injection
+added there), the delivered injection was the detector's 10 MHz output
+scaled by one path gain, and the magnitude and angle were trimmed at
+tt_1v80_27C. Those tables assume that the amplifier path holds its gain and
+phase over the corners, which injpath showed within 6 % and 8 degrees. The
+need is in mV and degrees, r is delivered over needed for each product, and
+the predicted suppression is that of the worse product.
+
+Attempt 1 put the RF devices at 32 um (34 uA/um at the LO peak), raised
+VGLO by 0.1 V for drain margin, and kept the near-threshold detector, a
+1.6 kohm load and bleeds from VBP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Need, 5 MHz
+     - Need, 35 MHz
+     - r, 5 MHz
+     - r, 35 MHz
+     - Predicted (dB)
+     - Drain margin (V)
+     - Triode share
+   * - tt_1v80_27C
+     - 0.68, -1
+     - 0.77, -25
+     - 0.99, -13
+     - 0.88, 11
+     - 13.1
+     - 0.16
+     - 0.58
+   * - tt, 1.8 V, -20 C
+     - 0.70, 5
+     - 0.75, -17
+     - 1.16, -19
+     - 1.08, 3
+     - 8.2
+     - 0.19
+     - 0.54
+   * - ss_1v60_m20C
+     - 2.31, 149
+     - 2.54, 179
+     - 0.27, -163
+     - 0.25, 167
+     - -2.0
+     - 0.10
+     - 0.65
+   * - ss_1v60_85C
+     - 0.26, 173
+     - 0.25, 171
+     - 1.61, 173
+     - 1.67, 175
+     - -8.5
+     - -0.05
+     - 0.91
+   * - ff_2v00_85C
+     - 0.70, -3
+     - 0.93, -27
+     - 0.91, -10
+     - 0.70, 13
+     - 8.9
+     - 0.17
+     - 0.56
+   * - ff, 2.0 V, -20 C
+     - 0.45, -3
+     - 0.54, -25
+     - 2.22, -10
+     - 1.87, 11
+     - -1.9
+     - 0.24
+     - 0.47
+
+At ss_1v60_85C the core ran out of headroom (OUTA 0.51 V, gain 1.6 dB) and
+its need turned over, and the near-threshold detector gave 1.5 times its
+typical output at ff, -20 C where the core needed 0.7 times. The load drop
+against fixed bleeds (3.5) and the buffer (3.6) were fixed before the next
+attempt.
+
+Attempt 2 kept the near-threshold detector and changed the core to 48 um RF
+devices, a 2.4 kohm load with bleeds under common-mode feedback, a VGLO drop
+of 0.22 V and the follower buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Need, 5 MHz
+     - Need, 35 MHz
+     - r, 5 MHz
+     - r, 35 MHz
+     - Predicted (dB)
+     - Drain margin (V)
+     - Triode share
+   * - tt_1v80_27C
+     - 0.45, 1
+     - 0.46, -20
+     - 0.98, -10
+     - 0.96, 10
+     - 14.9
+     - 0.21
+     - 0.51
+   * - tt, 1.8 V, -20 C
+     - 0.34, 0
+     - 0.35, -19
+     - 1.56, -9
+     - 1.52, 9
+     - 4.4
+     - 0.23
+     - 0.48
+   * - ss_1v60_m20C
+     - 1.37, -40
+     - 1.17, -53
+     - 0.31, 31
+     - 0.36, 43
+     - 2.2
+     - 0.20
+     - 0.58
+   * - ss_1v60_85C
+     - 1.10, -43
+     - 1.00, -50
+     - 0.25, 33
+     - 0.28, 40
+     - 1.9
+     - 0.15
+     - 0.63
+   * - ff_2v00_85C
+     - 0.56, 9
+     - 0.65, -20
+     - 0.76, -19
+     - 0.66, 10
+     - 8.6
+     - 0.21
+     - 0.51
+   * - ff, 2.0 V, -20 C
+     - 0.25, 2
+     - 0.28, -16
+     - 2.63, -12
+     - 2.37, 6
+     - -4.4
+     - 0.26
+     - 0.42
+
+Every corner now had headroom and gain (7.3 dB or more), and the typical,
+hot and cold needs kept their angle within 10 degrees. The need still
+followed the RF devices' overdrive: it fell to 0.56 times typical at ff,
+-20 C and rose to 2.6 times, turned by 45 degrees, at both slow corners. The
+static a3/a2 of one RF device at VREF and 0.55 V of drain voltage spread the
+same way (-0.54 /V at typical, -0.26 /V at ff, -20 C, -0.87 /V at
+ss_1v60_m20C), because the constant-gm current sets 0.8 to 1.4 times the
+typical density. A VGLO replica stacked on a copy of the RF replica, so
+that the drain margin follows the RF devices' saturation voltage, made the
+margin uniform within 0.09 V but cost 3.5 dB of gain at ss_1v60_85C and
+left the ff, -20 C need at 0.5 times, so it was not kept.

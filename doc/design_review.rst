@@ -143,3 +143,96 @@ specification.
        SCK stopped.
      - Benches load the register from that timing; the cocotb register
        bench is pending.
+
+3. Findings of the review of the first circuit
+==============================================
+
+The first circuit was reviewed by reading its netlists, its sign-off run and
+the waveforms of its two-tone case, with short block runs at the four
+corners and the ff, -20 C crossing. The table keeps each finding with the
+run that now covers it. Where the covering run still misses its limit, the
+row stands in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - With code 13, suppression was 14.8 dB at tt but -1.6 and -2.4 dB at
+       the slow corners, -12.6 dB at ff, -20 C and -1.9 dB at typical
+       process and -20 C, while the injection path held its gain and phase.
+     - high
+     - Balance bench (needed against delivered injection); RF devices at a
+       higher density with drain margin; strong-inversion detector with an
+       rsil load; design notes 3.8 record three attempts.
+     - benches/balance.sp at the four corners, at ff, -20 C and at typical
+       process at -20 and 85 C (stretch rows balance_*), and the rows
+       imd3_supp, imd3_supp_ff_cold_high_r and imd3_supp_tt_cold.
+   * - R12
+     - The needed injection rotates over the corners and adds to the path's
+       phase error on the worse product.
+     - high
+     - The balance bench prints the ratio and angle of delivered over needed
+       injection and the predicted suppression for each product.
+     - balance.ratio_low_deg, ratio_high_deg and pred_supp_db at every
+       corner (stretch row balance_phase).
+   * - R13
+     - A series dual-gate cell leaves its RF device saturated only near the
+       LO peak, so the static a3/a2 of the RF device does not describe the
+       cell.
+     - high
+     - The need is measured with the LO switching; the VGLO replica's rsil
+       drop sets the RF drain margin at the LO peak; margin and triode share
+       are printed.
+     - balance.drain_margin_v and balance.triode_share at every corner.
+   * - R14
+     - A higher RF density costs gm/I, load drop and current.
+     - high
+     - RF devices at 48 um (about 21 uA/um at the LO peak), a 2.4 kohm load
+       with PMOS bleeds under common-mode feedback, a follower buffer.
+     - gain and mix_gain at every corner on the extracted core, idd at
+       typical.
+   * - R15
+     - A strong-inversion detector with a kit resistor gives 2 K Rd A1 A2
+       and cannot follow the need over corners.
+     - high
+     - rsil load, whose temperature coefficient offsets part of the pair's
+       mobility; the remaining spread is recorded.
+     - balance.delivered_mv at every corner; design notes 3.8.
+   * - R16
+     - The near-threshold detector's step reached 23.3 dB at ss_1v60_m20C.
+     - medium
+     - Detector pair in strong inversion (w=12u, l=1u, Vov near 0.18 V).
+     - det_step at every corner.
+   * - R17
+     - Gain-code steps of 2.2 to 3.7 dB near the trimmed code.
+     - medium
+     - Leg ladder resized for near-equal steps in dB.
+     - benches/block/injpath.sp prints the step between adjacent codes at
+       each corner (design notes 1.11).
+   * - R18
+     - Two-tone gain 6.0 dB at ss_1v60_85C on the schematic left no margin
+       for the drawn core.
+     - medium
+     - Larger load under common-mode feedback; the core is drawn and every
+       row of signoff/paua.toml runs on its extraction.
+     - gain and mix_gain at every corner, paua_core gain row.
+   * - R19
+     - The drawn core had no locked limits and no configuration of its own.
+     - medium
+     - signoff/paua_core.toml (kind analog) lists mix_core alone with its
+       layout; its gain deck includes the other blocks' schematics.
+     - signoff run signoff/paua_core.toml in CI: DRC, LVS, gain row and the
+       layout fault load_dummy_in_chain.
+   * - R20
+     - Five benches reached their operating point only through ngspice's
+       transient fallback, and the noise row had no bench.
+     - medium
+     - Node sets on the bias, the amplifier's summing network and the
+       outputs; a noise bench that holds the LO gates at their two states.
+     - signoff's notes of the CI run; nf_dsb at every corner (stretch).
