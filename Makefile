@@ -5,9 +5,9 @@
 BUILD   := build
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout test trim floor rules clean
+.PHONY: all rtl layout extract test trim floor rules balance clean
 
-all: rtl layout
+all: rtl layout extract
 
 rtl: $(BUILD)/tcr_cosim.vvp
 
@@ -26,6 +26,13 @@ $(BUILD)/layout/mix_core.gds: layout/mix_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mix_core.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null
 	@grep -q '^mix_core:' $(BUILD)/layout/magic.log || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
+# extraction with parallel fingers merged, the netlist that every bench simulates
+extract: $(BUILD)/extracted/mix_core_merged.spice
+
+$(BUILD)/extracted/mix_core_merged.spice: $(BUILD)/layout/mix_core.gds tools/merge_fingers.py
+	signoff extract tools/extract.toml mix_core
+	python3 tools/merge_fingers.py --schematic cells/mix_core.spice $(BUILD)/extracted/mix_core.spice $@
+
 clean:
 	rm -rf $(BUILD)
 
@@ -36,6 +43,10 @@ trim: rtl
 # two-tone case at half the step and a tenth of the tolerance
 floor: rtl
 	python3 tools/floor.py
+
+# balance at typical process at -20 and 85 C and at ff, -20 C, outside CI
+balance: all
+	signoff sim signoff/paua.toml balance --corner tt_1v80_27C,ff_2v00_85C --at temp=-20,85 -j 4
 
 # LU.b and wide-metal spacing on the drawn core
 rules:

@@ -17,7 +17,7 @@ paua-mixer detector-monitor step at the TEST pin
 .param vlo=0
 .param a30={2*sqrt(2*50*1e-3*10**(-30/10))}
 .param a20={2*sqrt(2*50*1e-3*10**(-20/10))}
-Vamp amp 0 pwl(0 0 2000n 0 2002n {a30} 2600n {a30} 2602n {a20})
+Vamp amp 0 pwl(0 0 2000n 0 2002n {a30} 2300n {a30} 2302n {a20})
 Bstep rfstep 0 V = v(amp) * cos(2 * 3.14159265358979 * 900e6 * time)
 Rstep rfstep rfs 50
 Xrfbal rfs 0 rfp rfn balun_lattice rdiff=200 f0=905meg cpin=0.45p
@@ -42,7 +42,7 @@ Xreg vddd 0 sck sdi sld rst sdo inj_l det_l bias_l tcr_model
 set noaskquit
 option method=gear reltol=1e-4 vntol=1n abstol=1p
 save v(test) @n.xdut.xdet.xmp.nsg13_hv_nmos[ids] @n.xdut.xdet.xmn.nsg13_hv_nmos[ids]
-tran 50p 3200n 0 100p
+tran 50p 2600n 0 100p
 write detmon.raw v(test)
 meas tran idp avg @n.xdut.xdet.xmp.nsg13_hv_nmos[ids] from=1800n to=2000n
 meas tran idn avg @n.xdut.xdet.xmn.nsg13_hv_nmos[ids] from=1800n to=2000n

@@ -14,8 +14,8 @@ from paua.rawfile import run_plot        # noqa: E402
 from paua.settle import final_value      # noqa: E402
 
 # settling windows of the no-RF, -30 dBm and -20 dBm levels
-WINDOWS = {"none": (1400e-9, 2000e-9), "m30": (2150e-9, 2600e-9),
-           "m20": (2750e-9, 3200e-9)}
+WINDOWS = {"none": (1400e-9, 2000e-9), "m30": (2100e-9, 2300e-9),
+           "m20": (2400e-9, 2600e-9)}
 
 
 def main():

@@ -83,7 +83,7 @@ XSTAP     sig_ac  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ as X
 * Ra with Ca puts a zero near 35 MHz. The lead it gives at 10 MHz offsets
 * most of the loop's lag, so the path sits near -4 degrees.
 XRa       sig_in  lead    VSSA   rppd w=0.5u l=97.04u                 $ 50 kohm, narrow for low parasitic C
-XCa       sig_in  lead    cap_cmim w=11.5u l=11.5u                    $ 200 fF, zero near 16 MHz
+XCa       sig_in  lead    cap_cmim w=8.56u l=8.56u                    $ 110 fF, zero near 29 MHz
 XRb       lead    leg_com VSSA   rppd w=0.5u l=16.27u                 $ 8.5 kohm
 
 * ---------------------------------------------------------------------------

@@ -7,20 +7,32 @@ paua-mixer datasheet
 
 paua-mixer converts a 900 MHz input to a 15 MHz IF with an 885 MHz LO. Four
 dual-gate cells, each an RF device under an LO device, form a doubly
-balanced core with rsil loads. The RF devices (w=64u, l=0.45u) run at about
-11.7 uA/um of on-current, where their third-order coefficient stays negative,
-and the LO devices are three times wider so that the RF drains stay in
-saturation at a low LO gate bias.
+balanced core with rsil loads of 2.4 kohm. The RF devices (w=48u, l=0.45u)
+carry about 1 mA at the LO peak, near 21 uA/um, well above their gm3 null.
+The LO devices are four times wider and their gate bias VGLO comes from a
+replica with an rsil drop, which keeps the RF drains about 0.2 V above
+saturation at the LO peak. PMOS bleeds carry most of the core's DC, and a
+common-mode loop sets their gates so that the outputs sit at VGLO at every
+corner, which leaves the loads to set the gain.
 
-A square-law detector (an NMOS pair near threshold, MIM-coupled to the RF
-pins) recovers the 10 MHz beat of the two tones. The injection amplifier
-couples DET in through a 6 pF MIM capacitor, adds lead through an rppd and
-MIM network, and drives VGRF, the common gate bias of the four RF devices,
-with a gain near -0.08 set by the GAIN[3:0] code. The gate bias then rises
-with the envelope and the cross product cancels the third-order products at
-5 and 35 MHz. PMOS common-source buffers with source degeneration drive the
-IF pins. A beta-multiplier bias with an rsil resistor feeds every block, so
-gm of matched devices goes as 1/R and tracks the rsil loads.
+A square-law detector (an NMOS pair in strong inversion, MIM-coupled to the
+RF pins, with an rsil load) recovers the 10 MHz beat of the two tones. The
+injection amplifier couples DET in through a 6 pF MIM capacitor, adds lead
+through an rppd and MIM network, and drives VGRF, the common gate bias of
+the four RF devices, with a gain from 0.075 to 0.29 set by the GAIN[3:0]
+code in steps near 0.8 dB. The gate bias then follows the envelope, and the
+cross product cancels the third-order products at 5 and 35 MHz. PMOS source
+followers in their own wells drive the IF pins. A beta-multiplier bias with
+an rsil resistor feeds every block, so gm of matched devices goes as 1/R
+and tracks the rsil loads.
+
+The core is drawn by layout/mix_core.tcl with the kit's Magic generators.
+The four cells sit in a common-centroid row (pa pb nb na), the 14 load
+segments form one rsil array with a dummy at each end, and the RF gate
+network lies between the cells and the VGRF pin. Every row of the whole
+mixer is simulated with the core extracted for capacitance.
+
+.. image:: mix_core_layout.png
 
 2. Ports
 ========

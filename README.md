@@ -74,9 +74,11 @@ The table below lists where each part of the design is kept.
 | Path | Content |
 |---|---|
 | cells/ | one hand-written subcircuit a block, and the top level paua_mixer |
+| layout/ | Magic Tcl script that draws mix_core (make layout) |
 | rtl/ | test-control register (tcr.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks of the rows, their post scripts and shared parts |
 | paua/ | raw-file reader and spectrum measurement |
-| tools/ | gain-code trim and the floor run |
+| tools/ | gain-code trim, floor run, finger merge of the extraction, own rule script, layout plot |
 | tests/ | project tests, their inputs in tests/cases and planted faults |
 | doc/ | datasheet, design review table and design notes |
+| signoff/ | configurations of the whole mixer (paua) and of the drawn core (paua_core), their locked limits and the pending list |
