@@ -466,3 +466,46 @@ typical density. A VGLO replica stacked on a copy of the RF replica, so
 that the drain margin follows the RF devices' saturation voltage, made the
 margin uniform within 0.09 V but cost 3.5 dB of gain at ss_1v60_85C and
 left the ff, -20 C need at 0.5 times, so it was not kept.
+
+3.9 Run time on the extracted core
+----------------------------------
+
+With mix_core extracted by Magic for capacitance, the two-tone case at
+tt_1v80_27C did not finish within signoff's 20 minutes, where the schematic
+took about 10. Magic writes every finger as a transistor of its own, so the
+core grew from 50 to 323 instances (80 fingers for each bleed, 24 for each
+LO device). tools/merge_fingers.py now merges fingers that share model,
+length, gate, bulk and both diffusion nets into one instance, adding widths,
+finger counts and the extracted junction areas and perimeters, and takes
+each instance's name from the schematic. Every extracted capacitor is kept.
+signoff matches the merged netlist against the schematic and against
+Magic's capacitance before it simulates it. The two-tone case then took
+about 10.6 minutes a code (tools/trim.py over codes 3 to 6).
+
+3.10 Detector-monitor run length
+--------------------------------
+
+The detector-monitor deck first ran 3.2 us and, once the detector moved to
+strong inversion, timed out at 15 minutes at three corners. After the tone
+starts, the RF node forces steps near 14 ps. The tone steps are now 300 ns
+apart (windows of 200 ns after 100 ns of settling), for 2.6 us in all and
+about 3.4 minutes a corner. A trial that also shortened the no-RF part to
+1 us read a negative shift at -30 dBm, because TEST still carried 17 mV of
+its charging from 0 V through the test gate into 10 pF, so the no-RF window
+stays at 1.4 to 2.0 us.
+
+3.11 Crossings run outside CI
+-----------------------------
+
+Each block's shortest bench was run once with the trimmed code 5 (signoff
+sim of a scratch configuration with these corners, 24 Dec). The two-tone case
+gave 7.18 dB at ss, 1.6 V, 85 C with high-R resistors, 11.03 dB at ff, 2.0 V,
+-20 C with low-R resistors and 7.39 dB at ff, 1.6 V, 85 C, so the first and
+third miss 8 dB and stay with imd3_supp in signoff/pending. Conversion gain
+was 9.6 to 11.0 dB, the buffer's own IMD3 -90 dBc or lower, start-up 0.13 us
+or less and the amplifier's phase margin 55.3 degrees at ff, -20 C, low-R
+(68 to 71 elsewhere), which misses 60 degrees there. The detector step was
+19.8 and 20.8 dB, and at ss, 85 C, high-R its settle extrapolation failed
+(ratio 0.966). The level shifters at ss, -20 C with VDDA 2.0 V and VDDD
+1.08 V reached every mode. The balance at typical process gave 9.8 dB
+predicted at -20 C and 8.2 dB at 85 C, and -3.1 dB at ff, -20 C.

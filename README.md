@@ -23,28 +23,14 @@ injection-off, detector-monitor or bias-monitor mode.
 
 ## 1 Results
 
-The figures below come from a run of .ci/run on a clean clone of this design
-(24 Dec 2026, 8 cores, 1271 s, verdict SIGNOFF OPEN). Every figure is from
-the schematic with estimated wire loads, because the core is not drawn yet.
-The worst corner is named.
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| IMD3 suppression at typical | at least 12 dB | 14.8 dB | tt_1v80_27C, code 13 | met |
-| IMD3 suppression at every corner | at least 8 dB | -2.4 dB | ss_1v60_85C | pending |
-| Conversion gain in the two-tone case, typical | at least 6 dB | 7.5 dB | tt_1v80_27C | met |
-| Conversion gain in the two-tone case, every corner | at least 6 dB | 6.0 dB | ss_1v60_85C | met |
-| Conversion gain, single tone | at least 6 dB | 6.5 dB | ss_1v60_85C | met (schematic) |
-| LO leakage, 10 mismatch samples | at most -30 dB | -63.5 dB | ss_1v60_m20C | met |
-| Detector-monitor step | 17 to 23 dB | 23.3 dB | ss_1v60_m20C | pending |
-| Supply current | at most 6 mA | 3.65 mA | tt_1v80_27C | met |
-| Injection amplifier phase margin, 16 codes | at least 60 deg | 61.7 deg | ss_1v60_m20C | met |
-| Bias start-up | at most 5 us | 3.35 us | ss_1v60_m20C | met |
-| Suppression at ff, -20 C, high-R | at least 8 dB | -12.6 dB | crossing | pending |
-| Model, register bench, reset test, flow | | | | not built, pending |
-
-At typical the two-tone case gives IMD3 of -54.6 dBc with injection off and
--69.4 dBc with injection on at 5 MHz (tools/trim.py search).
+The last run of .ci/run on a clean clone (24 Dec 2026, 8 cores, 1612 s,
+148 CPU-minutes) ended SIGNOFF OPEN for paua and SIGNOFF PASS for paua_core.
+Every row runs with mix_core drawn and extracted for capacitance (parallel
+fingers merged). The drawn core is DRC and LVS clean. At typical the
+two-tone case gives 13.6 dB of suppression with code 5 and 10.1 dB of gain
+(tools/trim.py), and supply current is 4.6 mA. The corner rows of
+suppression stand pending, with the three tracking attempts recorded in
+doc/design_notes.rst 3.8; signoff/pending lists every open item and why.
 
 ## 2 Use
 
