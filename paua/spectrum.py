@@ -30,17 +30,7 @@ def resample(time, signal, start, period, points=8192):
 
 def tone_amplitudes(samples, period, frequencies):
     """Peak amplitude of each frequency, each on its own FFT bin."""
-    samples = np.asarray(samples, dtype=float)
-    spectrum = np.fft.rfft(samples) / samples.size
-    amplitudes = []
-    for frequency in frequencies:
-        cycles = frequency * period
-        index = int(round(cycles))
-        if abs(cycles - index) > 1e-6 or index < 1 or index >= spectrum.size:
-            raise MeasurementError(
-                f"{frequency:.6g} Hz is not on a bin of a {period:.4g} s period")
-        amplitudes.append(2 * abs(spectrum[index]))
-    return np.array(amplitudes)
+    return np.abs(phasors(samples, period, frequencies))
 
 
 def db(ratio):
