@@ -38,6 +38,7 @@ Rsld sld_s sld 50
 Rrst rst_s rst 50
 Xreg vddd 0 sck sdi sld rst sdo inj_l det_l bias_l tcr_model
 
+.include benches/lib/nodeset_mixer.inc
 .control
 set noaskquit
 option method=gear reltol=1e-4 vntol=1n abstol=1p

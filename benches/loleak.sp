@@ -16,6 +16,7 @@ paua-mixer LO leakage at the IF pins
 Xdut vdda 0 vddd rfp rfn lop lon ifp ifn g0 g1 g2 g3 inj_l det_l bias_l test
 + paua_mixer
 
+.include benches/lib/nodeset_mixer.inc
 .control
 set noaskquit
 option method=gear reltol=1e-3 vntol=1n

@@ -38,6 +38,7 @@ Ihold_n xdut.xcore.glo_n  0                 dc 0
 Iac_a   0                 xdut.outa         dc 0 ac 0
 Iac_b   xdut.outb         0                 dc 0 ac 0
 
+.include benches/lib/nodeset_mixer.inc
 .control
 set noaskquit
 set sqrnoise

@@ -47,6 +47,11 @@ Iprobe    0       vgrf    dc 0 ac 0
 * Start the operating point near VREF. Without it the r3_cmc resistors can
 * saturate during the first iterations and the solver settles on a dead state.
 .nodeset v(vref)=0.9 v(vgrf)=0.9 v(xdut.vin_n)=0.9 v(xdut.sig_in)=0.9 v(xdut.lead)=0.9 v(xdut.leg_com)=0.9
+* The core's common-mode loop gets the same start as in the whole-mixer
+* benches (benches/lib/nodeset_mixer.inc): from all-zero it failed every
+* stepping method at ss, 1.6 V, -20 C.
+.nodeset v(xcore.bg)=0.6 v(xcore.cm)=1.2 v(xcore.c1)=0.6 v(xcore.ctail)=0.35
+.nodeset v(outa)=1.2 v(outb)=1.2 v(vglo)=1.2
 
 .control
 set filetype=binary
