@@ -253,6 +253,22 @@ at all four corners (op-only copy of the gain bench, signoff sim). The
 shunt conducts 1 pA per volt, so no figure moves. It is set in [spice]
 options of every configuration.
 
+The shunt was not enough. The CI run of f646d11 (24 Dec) still noted the
+fallback at ss_1v60_m20C for twotone, loleak (samples 3 to 5), detmon, stab
+and noise: the op-only check above had used the gain bench's reltol of
+1e-4, and the two-tone deck's 1e-5 made the direct Newton run fail from the
+all-zero start (op-only copies of the CI decks, scratch runs outside the
+project). Given the converged point on chosen node groups, the run
+converged directly only when the injection amplifier's summing nodes and
+the core's common-mode loop started near it. benches/lib/nodeset_mixer.inc
+now sets 13 nodes near the slow corners' operating point (VREF, VGRF and
+the amplifier's summing nodes at 1.1 V, the outputs, VGLO and the
+common-mode node at 1.2 V, the bleed gate at 0.6 V), and benches/stab.sp
+sets the same core nodes. Op-only copies of every twotone, loleak, detmon,
+gain and idd deck of that CI run (55 decks, the 40 loleak samples
+included) then converged with no fallback: 34 directly and 21 by gmin
+stepping. stab and noise at ss_1v60_m20C (signoff sim) ran with none.
+
 3.4 Slow settling of the buffer's gate bias
 --------------------------------------------
 
@@ -466,6 +482,98 @@ typical density. A VGLO replica stacked on a copy of the RF replica, so
 that the drain margin follows the RF devices' saturation voltage, made the
 margin uniform within 0.09 V but cost 3.5 dB of gain at ss_1v60_85C and
 left the ff, -20 C need at 0.5 times, so it was not kept.
+
+Attempt 3 kept the core of attempt 2 and replaced the near-threshold
+detector by a strong-inversion pair (24 um, 1 um long, 40 uA each) with an
+rsil load of 10.5 kohm, whose conversion follows the pair's overdrive
+rather than its subthreshold slope, and the amplifier by the dB-linear
+ladder (1.11) with a 110 fF lead capacitor. Code 5 was trimmed once at
+tt_1v80_27C on the extracted core. This is the committed design. The table
+is the balance bench in the CI run of commit f646d11 on 24 Dec, on the
+extracted core, at the four CI corners; the two-tone column is that run's
+two-tone case, and the two crossing rows are its imd3_supp_ff_cold_high_r
+and imd3_supp_tt_cold cases (the balance bench runs at those two only
+through make balance, which was not rerun for this design). The delivered
+injection at VGRF was 0.47 mV at -10 degrees at typical, 0.37 mV at
+ss_1v60_m20C, 0.32 mV at ss_1v60_85C and 0.54 mV at ff_2v00_85C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Need, 5 MHz
+     - Need, 35 MHz
+     - r, 5 MHz
+     - r, 35 MHz
+     - Predicted (dB)
+     - Two-tone (dB)
+     - Drain margin (V)
+     - Triode share
+   * - tt_1v80_27C
+     - 0.49, -1
+     - 0.48, -17
+     - 0.96, 9
+     - 0.98, 7
+     - 15.8
+     - 13.6
+     - 0.20
+     - 0.52
+   * - tt, 1.8 V, -20 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 7.0
+     - not run
+     - not run
+   * - ss_1v60_m20C
+     - 1.32, -47
+     - 1.10, -58
+     - 0.28, -40
+     - 0.33, 51
+     - 1.6
+     - 1.6
+     - 0.19
+     - 0.58
+   * - ss_1v60_85C
+     - 0.97, -52
+     - 0.89, -56
+     - 0.33, -39
+     - 0.36, 43
+     - 2.2
+     - 2.0
+     - 0.14
+     - 0.63
+   * - ff_2v00_85C
+     - 0.59, 8
+     - 0.68, -17
+     - 0.92, 24
+     - 0.80, 1
+     - 7.8
+     - 6.4
+     - 0.20
+     - 0.51
+   * - ff, 2.0 V, -20 C, high-R
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - -3.4
+     - not run
+     - not run
+
+The delivered injection (detector and path) now spreads 0.68 to 1.16 times
+its typical value over the CI corners, inside the budget's 0.72 to 1.28 at
+all but ss_1v60_85C, but the core's need still rises 1.9 to 2.7 times and
+turns by 39 to 51 degrees at the slow corners, so the ratio there is 0.28 to 0.36 and the prediction
+1.6 to 2.2 dB, which the two-tone case confirms within 0.2 dB. The three
+attempts leave imd3_supp, imd3_supp_ff_cold_high_r and imd3_supp_tt_cold
+missed; they stand in signoff/pending with these figures. The need's spread
+is the RF devices' density under constant-gm bias (attempt 2); closing it
+needs a bias that holds the RF devices' density, not their gm, and is left
+for a later change of the bias cell.
 
 3.9 Run time on the extracted core
 ----------------------------------
