@@ -12,7 +12,7 @@ injection-off, detector-monitor or bias-monitor mode.
 
 ```
  RFP/RFN ─┬─ RT ──────────────────────────────► mix_core ───► if_buf ──► IFP/IFN
- (balun)  └─ Cc ─► det_sq ─DET─► inj_amp ─VGRF─►  (4 cells,        (CS, degenerated)
+ (balun)  └─ Cc ─► det_sq ─DET─► inj_amp ─VGRF─►  (4 cells,        (PMOS followers)
  LOP/LON ─── RLO ───────────────────▲──────────►  rsil loads,
                                     │ GAIN[3:0]    gate network)
  bias_cgm ─ VBN VBP VREF VBD VGLO ─► every block
@@ -23,14 +23,44 @@ injection-off, detector-monitor or bias-monitor mode.
 
 ## 1 Results
 
-The last run of .ci/run on a clean clone (24 Dec 2026, 8 cores, 1612 s,
-148 CPU-minutes) ended SIGNOFF OPEN for paua and SIGNOFF PASS for paua_core.
-Every row runs with mix_core drawn and extracted for capacitance (parallel
-fingers merged). The drawn core is DRC and LVS clean. At typical the
-two-tone case gives 13.6 dB of suppression with code 5 and 10.1 dB of gain
-(tools/trim.py), and supply current is 4.6 mA. The corner rows of
-suppression stand pending, with the three tracking attempts recorded in
-doc/design_notes.rst 3.8; signoff/pending lists every open item and why.
+The table below gives the worst corner of each row in the last run of
+.ci/run on a clean clone (commit 1f3d681, 24 Dec 2026, 8 cores). The run
+took 1451 s and 137 CPU-minutes of user time, and ended SIGNOFF OPEN for
+paua and SIGNOFF PASS for paua_core. Every row of paua runs with mix_core
+drawn and extracted for capacitance (parallel fingers merged) and the other
+blocks as schematics, which signoff labels "schematic". The gain row of
+paua_core (7.4 dB at ss_1v60_85C) is on the same extraction, with zero DRC
+errors and an LVS match. Each corner's figure is in doc/datasheet.rst.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| imd3_supp_tt | at least 12 dB | 13.61 dB | tt_1v80_27C | met |
+| imd3_supp | at least 8 dB | 1.58 dB | ss_1v60_m20C | missed, pending |
+| imd3_supp_ff_cold_high_r | at least 8 dB | -3.35 dB | ff_2v00_85C at -20 C | missed, pending |
+| imd3_supp_tt_cold | at least 8 dB | 6.96 dB | tt_1v80_27C at -20 C | missed, pending |
+| mix_gain_tt | at least 6 dB | 10.13 dB | tt_1v80_27C | met |
+| mix_gain | at least 6 dB | 7.17 dB | ss_1v60_85C | met |
+| gain | at least 6 dB | 7.40 dB | ss_1v60_85C | met |
+| lo_leak | at most -30 dB | -55.57 dB | ss_1v60_m20C, sample 3 | met |
+| det_step | 17 to 23 dB | 20.26 to 20.80 dB | every corner | met |
+| idd | at most 6 mA | 4.62 mA | tt_1v80_27C | met |
+| amp_pm | at least 60 deg | 64.16 deg | tt_1v80_27C | met |
+| startup | at most 5 us | 3.35 us | ss_1v60_m20C | met |
+| nf_dsb (stretch) | at most 14 dB | 24.03 dB | ss_1v60_85C | missed, estimate from .noise |
+| balance_ratio (stretch) | 0.72 to 1.28 | 0.279 | ss_1v60_m20C | missed |
+| balance_phase (stretch) | -8 to 8 deg | 50.68 deg | ss_1v60_m20C | missed |
+| balance_pred (stretch) | at least 8 dB | 1.62 dB | ss_1v60_m20C | missed |
+| model_error, model_sweep | | not built | | pending |
+| reg_bench, reg_modes, reg_reset | | not built | | pending |
+| flow_route, flow_setup, flow_hold | | not built | | pending |
+
+The drawn core covers 44,499 um2 and its wiring adds 1,860 fF
+(bounding box of the GDS and sum of the extracted capacitors, both from that
+run's build). The corner rows of
+suppression miss after three recorded attempts (doc/design_notes.rst 3.8):
+the core's need for injection rises about 2.5 times and turns by 40 to 50
+degrees at the slow corners, and the detector does not follow it.
+signoff/pending lists every open item and why.
 
 ## 2 Use
 
