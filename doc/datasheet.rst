@@ -136,6 +136,13 @@ its 10 fixed-seed mismatch samples at each corner.
 
 .. include:: results_paua.rst
 
+The plot below shows the suppression and the two-tone gain of the same run
+over the four corners and the two crossing rows at -20 C. It was generated
+by tools/plot_corners.py from that run's values. The dashed line is the
+specification's 8 dB of suppression.
+
+.. image:: corners.png
+
 The drawn core was also signed off alone (signoff run
 signoff/paua_core.toml in the same run): zero DRC errors, an LVS match, and
 a single-tone gain from 7.40 dB (ss_1v60_85C) to 11.14 dB (ff_2v00_85C). It
