@@ -233,6 +233,8 @@ row stands in signoff/pending with its best figure.
      - Five benches reached their operating point only through ngspice's
        transient fallback, and the noise row had no bench.
      - medium
-     - Node sets on the bias, the amplifier's summing network and the
-       outputs; a noise bench that holds the LO gates at their two states.
-     - signoff's notes of the CI run; nf_dsb at every corner (stretch).
+     - Node sets on the amplifier's summing network, the core's
+       common-mode loop and the outputs (benches/lib/nodeset_mixer.inc); a
+       noise bench that holds the LO gates at their two states.
+     - CI run of commit 1f3d681: signoff printed no fallback note for any
+       bench; nf_dsb at every corner (stretch).
