@@ -5,7 +5,7 @@
 BUILD   := build
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout extract test trim floor rules balance clean
+.PHONY: all rtl layout extract test trim floor rules balance flow clean
 
 all: rtl layout extract
 
@@ -51,6 +51,10 @@ balance: all
 # LU.b and wide-metal spacing on the drawn core
 rules:
 	python3 tools/rulecheck.py $(BUILD)/layout/mix_core.gds
+
+# stock OpenROAD flow of tcr, routed in build/flow
+flow:
+	python3 benches/flow.py
 
 # project tests
 test: rtl layout

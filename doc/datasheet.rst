@@ -118,6 +118,26 @@ waveform below loads 01.
    SCK   ______/~\______/~\________________   rising edges take SDI
    SLD   ________________________/~~\______   rising edge loads 01
 
+The tester's serial timing is given below. The register bench (section 4)
+drives exactly these values and holds SDI unknown outside its setup and
+hold window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - SCK period, at most 10 MHz
+     - 100 ns
+   * - SDI setup before rising SCK
+     - 20 ns
+   * - SDI hold after rising SCK
+     - 20 ns
+   * - SLD high time
+     - 50 ns
+   * - SLD rise after the last SCK fall
+     - 50 ns
+
 Injection-off opens a switch after the coupling capacitor and ties the
 amplifier side to VFB, so VGRF keeps its DC and only the 10 MHz component
 goes.
