@@ -5,7 +5,7 @@
 BUILD   := build
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout extract test trim floor rules balance flow clean
+.PHONY: all rtl layout extract test trim floor rules balance model-sweep flow clean
 
 all: rtl layout extract
 
@@ -46,11 +46,15 @@ floor: rtl
 
 # balance at typical process at -20 and 85 C and at ff, -20 C, outside CI
 balance: all
-	signoff sim signoff/paua.toml balance --corner tt_1v80_27C,ff_2v00_85C --at temp=-20,85 -j 4
+	signoff sim signoff/paua.toml model --corner tt_1v80_27C,ff_2v00_85C --at temp=-20,85 -j 4
 
 # LU.b and wide-metal spacing on the drawn core
 rules:
 	python3 tools/rulecheck.py $(BUILD)/layout/mix_core.gds
+
+# model against the transistor two-tone over the input level, outside CI
+model-sweep: rtl layout
+	python3 tools/model_sweep.py
 
 # stock OpenROAD flow of tcr, routed in build/flow
 flow:

@@ -617,3 +617,30 @@ or less and the amplifier's phase margin 55.3 degrees at ff, -20 C, low-R
 (ratio 0.966). The level shifters at ss, -20 C with VDDA 2.0 V and VDDD
 1.08 V reached every mode. The balance at typical process gave 9.8 dB
 predicted at -20 C and 8.2 dB at 85 C, and -3.1 dB at ff, -20 C.
+
+4. Model and logic
+==================
+
+4.1 Model against the chain run
+-------------------------------
+
+The first model (paua/model.py, parameters from the model bench's block
+runs) predicts 15.82 dB of suppression at -25 dBm at tt_1v80_27C, while the
+chain run from which it takes the need and the delivered injection achieves
+12.78 dB (signoff sim of the model bench, 24 Dec), 3.05 dB apart against the
+2 dB allowed. The model reproduces the balance deck's own prediction, and
+the buffer's IMD3 (-91 dBc) is too small to explain the gap. The model takes
+the core's bias with injection on to be that of the injection-off window,
+and VGRF was still settling 150 ns after injection was switched on; that
+cause has not been checked. model_error stands in signoff/pending with this
+record as its first attempt.
+
+4.2 Reset test sees only SDO unknown
+------------------------------------
+
+Before reset only SDO reads X in Icarus (benches/regreset.py prints
+unknown_before_reset = 1). The case statement that decodes the mode gives
+all-zero outputs for an unknown mode in simulation, so inj_off, mon_det and
+mon_bias can never read X there, whatever the flops hold. The runner fails
+when nothing is unknown before reset, so the test still shows the release
+clearing a real unknown.
