@@ -2,9 +2,18 @@
 # test_regbench_reference.py  Python reference of tcr
 # ----------------------------------------------------------------------------
 
+import importlib.util
+import pathlib
+
 import pytest
 
-from regbench.reference import TcrReference
+# Loaded by path, because benches/regbench.py shadows the folder's name once
+# another test has put benches/ on the path.
+_SPEC = importlib.util.spec_from_file_location(
+    "regbench_reference", pathlib.Path(__file__).parent / "regbench" / "reference.py")
+_MODULE = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(_MODULE)
+TcrReference = _MODULE.TcrReference
 
 
 def shifted(bits):
