@@ -24,8 +24,8 @@ injection-off, detector-monitor or bias-monitor mode.
 ## 1 Results
 
 The table below gives the worst corner of each row in the last run of
-.ci/run on a clean clone (commit 1f3d681, 24 Dec 2026, 8 cores). The run
-took 1451 s and 137 CPU-minutes of user time, and ended SIGNOFF OPEN for
+.ci/run on a clean clone (commit 81eca97, 24 Dec 2026, 8 cores). The run
+took 2082 s and 187 CPU-minutes of user time, and ended SIGNOFF OPEN for
 paua and SIGNOFF PASS for paua_core. Every row of paua runs with mix_core
 drawn and extracted for capacitance (parallel fingers merged) and the other
 blocks as schematics, which signoff labels "schematic". The gain row of
@@ -50,9 +50,14 @@ errors and an LVS match. Each corner's figure is in doc/datasheet.rst.
 | balance_ratio (stretch) | 0.72 to 1.28 | 0.279 | ss_1v60_m20C | missed |
 | balance_phase (stretch) | -8 to 8 deg | 50.68 deg | ss_1v60_m20C | missed |
 | balance_pred (stretch) | at least 8 dB | 1.62 dB | ss_1v60_m20C | missed |
-| model_error, model_sweep | | not built | | pending |
-| reg_bench, reg_modes, reg_reset | | not built | | pending |
-| flow_route, flow_setup, flow_hold | | not built | | pending |
+| model_error | at most 2 dB | 3.05 dB | tt_1v80_27C | missed, pending |
+| model_sweep (stretch) | at least 10 dB | 1.61 dB | ss_1v60_m20C | missed (15.74 dB at tt) |
+| reg_bench | at most 0 | 0 failed checks of 128 | once | met |
+| reg_modes | at least 4 | 4 | once | met |
+| reg_reset | at most 0 | 0 | once | met |
+| flow_route | at most 0 | 0 | once | met |
+| flow_setup | at least 0 ns | 29.54 ns | slow and fast Liberty | met |
+| flow_hold | at least 0 ns | 0.1201 ns | slow and fast Liberty | met |
 
 The drawn core covers 44,499 um2 and its wiring adds 1,860 fF
 (bounding box of the GDS and sum of the extracted capacitors, both from that
