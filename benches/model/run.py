@@ -208,15 +208,20 @@ def cell_coefficients(work, center):
     return fit[1], fit[2], fit[3]
 
 
-def noise_terms(work):
+def run_post(work, script):
+    """A bench's post script on a run folder of this bench; its output."""
     environment = dict(os.environ, SIGNOFF_DIR=str(work))
-    done = subprocess.run([sys.executable, str(ROOT / "benches/noise_post.py")],
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / script)],
                           cwd=ROOT, env=environment, capture_output=True,
                           text=True)
     (work / "post.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise BenchError(f"noise post failed: {done.stderr.strip()}")
-    values = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+        raise BenchError(f"{work.name}: {script} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def noise_terms(work):
+    values = dict(re.findall(r"^(\w+) = (\S+)$", run_post(work, "noise_post.py"), re.M))
     try:
         return ((float(values["noise_out_a_nv"]) * 1e-9) ** 2,
                 (float(values["noise_out_b_nv"]) * 1e-9) ** 2,
@@ -281,12 +286,7 @@ def main():
     chain = chain_figures(chain_work)
 
     # balance figures of the same chain run, printed for the stretch rows
-    balance = subprocess.run([sys.executable, str(ROOT / "benches/balance_post.py")],
-                             cwd=chain_work, capture_output=True, text=True,
-                             env=dict(os.environ, SIGNOFF_DIR=str(chain_work)))
-    if balance.returncode != 0:
-        raise BenchError(f"chain: balance_post failed: {balance.stderr.strip()[-300:]}")
-    print(balance.stdout, end="")
+    print(run_post(chain_work, "balance_post.py"), end="")
     noise = noise_terms(noise_work)
 
     works = [write_deck(folder / "buffer", here / "buffer.sp",
