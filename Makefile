@@ -54,7 +54,7 @@ rules:
 
 # model against the transistor two-tone over the input level, outside CI
 model-sweep: rtl layout
-	python3 tools/model_sweep.py
+	python3 tools/model_sweep.py --record doc/model_sweep.txt
 
 # stock OpenROAD flow of tcr, routed in build/flow
 flow:

@@ -22,15 +22,17 @@ Xdet  vdda 0 rfp rfn vbd det det_sq
 Xamp  vdda 0 det vref injoff g0 g1 g2 g3 vbn vamp vamp inj_amp
 Xbuf  vdda 0 outa outb vbn ifp ifn if_buf
 
-* known injection, 2 mV peak at 10 MHz between 600 and 950 ns, zero
-* phase at t = 0, gated by a 5 ns envelope so that it starts and stops cleanly
+* known injection, 2 mV peak at 10 MHz between 800 and 1450 ns, zero
+* phase at t = 0, gated by a 5 ns envelope so that it starts and stops cleanly.
+* Each 400 ns window starts 250 to 300 ns after a change, because the core's
+* common-mode loop and the VGRF settle move the products for about 200 ns.
 .param binj=2m
-Venv env 0 pwl(0 0 600n 0 605n 1 945n 1 950n 0)
+Venv env 0 pwl(0 0 800n 0 805n 1 1445n 1 1450n 0)
 Bknown vamp vgrf V = {binj} * v(env) * sin(2 * 3.14159265358979 * 10e6 * time)
 
 * injection-off pin, a static VDDA-level input through 1 kohm:
-* off until 950 ns, normal after
-Vinjoff injoff_s 0 pwl(0 {vdd} 950n {vdd} 951n 0)
+* off until 1450 ns, normal after
+Vinjoff injoff_s 0 pwl(0 {vdd} 1450n {vdd} 1451n 0)
 Rinjoff injoff_s injoff 1k
 
 * ---------------------------------------------------------------------------
@@ -41,9 +43,9 @@ Rinjoff injoff_s injoff 1k
 
 .control
 set noaskquit
-option method=gear reltol=1e-5 vntol=1n abstol=1p
+option method=trap reltol=1e-5 vntol=1n abstol=1p
 save v(ifp) v(ifn) v(vgrf) v(xcore.d_pa) v(xcore.glo_p) @n.xcore.xrf_pa.nsg13_hv_nmos[ids] @n.xcore.xrf_pa.nsg13_hv_nmos[vdss]
-tran 25p 1300n 0 25p
+tran 25p 2150n 0 25p
 write balance.raw v(ifp) v(ifn) v(vgrf) v(xcore.d_pa) v(xcore.glo_p) @n.xcore.xrf_pa.nsg13_hv_nmos[ids] @n.xcore.xrf_pa.nsg13_hv_nmos[vdss]
 .endc
 .end

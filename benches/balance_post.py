@@ -11,25 +11,36 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from paua.rawfile import run_plot                                   # noqa: E402
-from paua.spectrum import (MeasurementError, db, fit_phasor, phasors,  # noqa: E402
+from paua.spectrum import (MeasurementError, db, hann_phasors,  # noqa: E402
                            resample)
 
+# Hann windows of two tone-grid periods; a plain 200 ns FFT let the tones'
+# slow amplitude drift move the products by 1 to 3 uV (design notes 4.1)
 PERIOD = 200e-9
+WINDOW = 400e-9
 BEAT = 10e6
 PRODUCTS = (5e6, 35e6)
 TONES = (15e6, 25e6)
 
 # windows: injection off, off with the known injection, normal
-OFF, KNOWN, NORMAL = 400e-9, 750e-9, 1100e-9
+OFF, KNOWN, NORMAL = 400e-9, 1050e-9, 1750e-9
 
 # a cell conducts while its RF device carries a tenth of its peak or more
 CONDUCTION = 0.1
 
 
+def window_phasors(plot, signal, start, frequencies):
+    samples = resample(plot["time"], signal, start, WINDOW, points=16384)
+    return hann_phasors(samples, WINDOW, frequencies, start)
+
+
 def if_phasors(plot, start):
     differential = plot["v(ifp)"] - plot["v(ifn)"]
-    samples = resample(plot["time"], differential, start, PERIOD)
-    return phasors(samples, PERIOD, TONES + PRODUCTS, start)
+    return window_phasors(plot, differential, start, TONES + PRODUCTS)
+
+
+def beat_phasor(plot, vector, start):
+    return window_phasors(plot, plot[vector], start, (BEAT,))[0]
 
 
 def drain_figures(plot, start):
@@ -56,16 +67,15 @@ def drain_figures(plot, start):
 
 def main():
     plot = run_plot("balance.raw")
-    time = plot["time"]
 
     off = if_phasors(plot, OFF)
     known = if_phasors(plot, KNOWN)
     normal = if_phasors(plot, NORMAL)
 
     # injection reaching VGRF, known and delivered
-    injected = (fit_phasor(time, plot["v(vgrf)"], KNOWN, PERIOD, BEAT)
-                - fit_phasor(time, plot["v(vgrf)"], OFF, PERIOD, BEAT))
-    delivered = fit_phasor(time, plot["v(vgrf)"], NORMAL, PERIOD, BEAT)
+    injected = (beat_phasor(plot, "v(vgrf)", KNOWN)
+                - beat_phasor(plot, "v(vgrf)", OFF))
+    delivered = beat_phasor(plot, "v(vgrf)", NORMAL)
     if abs(injected) < 1e-6:
         raise MeasurementError("the known injection did not reach VGRF")
 

@@ -15,27 +15,16 @@ paua-mixer two-tone case, injection off then normal
 Xdut vdda 0 vddd rfp rfn lop lon ifp ifn g0 g1 g2 g3 inj_l det_l bias_l test
 + paua_mixer
 
-* register: reset, load 01 (injection off), later load 00 (normal)
-* MSB first, SDI taken on rising SCK, mode loaded on rising SLD
-.param tr=1n
-Vsck sck_s 0 pwl(0 0 20n 0 {20n+tr} {vddd} 25n {vddd} {25n+tr} 0
-+ 40n 0 {40n+tr} {vddd} 45n {vddd} {45n+tr} 0
-+ 610n 0 {610n+tr} {vddd} 615n {vddd} {615n+tr} 0
-+ 630n 0 {630n+tr} {vddd} 635n {vddd} {635n+tr} 0)
-Vsdi sdi_s 0 pwl(0 0 30n 0 {30n+tr} {vddd} 600n {vddd} {600n+tr} 0)
-Vsld sld_s 0 pwl(0 0 50n 0 {50n+tr} {vddd} 55n {vddd} {55n+tr} 0
-+ 640n 0 {640n+tr} {vddd} 645n {vddd} {645n+tr} 0)
-Vrst rst_s 0 pwl(0 0 10n 0 {10n+tr} {vddd})
-Rsck sck_s sck 50
-Rsdi sdi_s sdi 50
-Rsld sld_s sld 50
-Rrst rst_s rst 50
-Xreg vddd 0 sck sdi sld rst sdo inj_l det_l bias_l tcr_model
+* register outputs as loading 01 (injection off) with SLD rising at 50 ns
+* and 00 (normal) with SLD rising at 640 ns gives them
+Xreg vddd 0 sdo inj_l det_l bias_l tcr_off_window t_off=51.5n t_normal=641.5n
 
 .include benches/lib/nodeset_mixer.inc
 .control
 set noaskquit
-option method=gear reltol=1e-5 vntol=1n abstol=1p
+* Trapezoidal integration reaches the floor of make floor at 25 ps, where
+* gear needed the doubled density that an event instance forces.
+option method=trap reltol=1e-5 vntol=1n abstol=1p
 save v(ifp) v(ifn) i(Vdda) i(Vddd)
 tran 25p 1000n 0 25p
 write twotone.raw v(ifp) v(ifn)

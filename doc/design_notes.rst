@@ -625,15 +625,44 @@ predicted at -20 C and 8.2 dB at 85 C, and -3.1 dB at ff, -20 C.
 -------------------------------
 
 The first model (paua/model.py, parameters from the model bench's block
-runs) predicts 15.82 dB of suppression at -25 dBm at tt_1v80_27C, while the
-chain run from which it takes the need and the delivered injection achieves
+runs) predicted 15.82 dB of suppression at -25 dBm at tt_1v80_27C, while the
+chain run from which it takes the need and the delivered injection achieved
 12.78 dB (signoff sim of the model bench, 24 Dec), 3.05 dB apart against the
-2 dB allowed. The model reproduces the balance deck's own prediction, and
-the buffer's IMD3 (-91 dBc) is too small to explain the gap. The model takes
-the core's bias with injection on to be that of the injection-off window,
-and VGRF was still settling 150 ns after injection was switched on; that
-cause has not been checked. model_error stands in signoff/pending with this
-record as its first attempt.
+2 dB allowed. That was the first attempt.
+
+Reruns of the chain deck at tt_1v80_27C, with the windows moved and the
+known injection changed, found two faults in the measurement, not in the
+model.
+
+* The normal window opened 150 ns after the known injection stopped, and
+  the products still carried its after-effect. With 0.5 mV of known
+  injection the same window gave 13.58 dB, with none 13.67 dB and with 2 mV
+  12.78 dB. The core's common-mode loop and the VGRF settle move the
+  products for about 200 ns after every change.
+* A plain FFT over one 200 ns period lets the tones' slow amplitude drift
+  leak into the product bins. Over a 2.5 us run the 110 mV tones drifted by
+  about 6 uV per 100 ns, and windows 50 ns apart gave products that moved
+  by 1 to 3 uV, about 1 dB on a 13 uV residue. A Hann window over 400 ns
+  (two periods, every line on an even bin) held the off-state products
+  within 0.5 % and the normal-state products within 0.5 uV over the same
+  windows.
+
+The known-injection test showed the model's other assumptions sound. The
+effect per volt of injection agreed within 1 % and 3 degrees between 0.5 and
+2 mV, and within 1.8 % and 0.4 degrees between injection-off and normal
+mode. The amplifier's other lines at VGRF (5 to 40 MHz, 2 to 15 uV) moved
+the residue by about 0.25 dB.
+
+The second attempt starts every 400 ns Hann window 250 to 300 ns after a
+change (off at 400 ns, known at 1050 ns, normal at 1750 ns), which makes the
+chain run 2150 ns long. With gear integration the model predicted 12.72 dB
+at tt_1v80_27C and the chain achieved 13.84 dB, 1.11 dB apart. With the
+trapezoidal integration of 4.3 the model predicts 11.81 dB and the chain
+achieves 13.13 dB, 1.32 dB apart (signoff sim of the model bench, 24 Dec),
+so model_error is met. The model bench then takes 470 s at tt_1v80_27C.
+
+The two-tone case keeps its 200 ns windows and its timing, so its figures
+carry the same leakage, about 1 dB on the injection-on products.
 
 4.2 Reset test sees only SDO unknown
 ------------------------------------
@@ -644,3 +673,66 @@ all-zero outputs for an unknown mode in simulation, so inj_off, mon_det and
 mon_bias can never read X there, whatever the flops hold. The runner fails
 when nothing is unknown before reset, so the test still shows the release
 clearing a real unknown.
+
+4.3 Event instances double the time points
+------------------------------------------
+
+The two-tone case took about 12.6 minutes a corner in the CI run of commit
+81eca97, against about 6 for the balance deck, which is 30 % longer. Its raw
+file held 194 471 points against 125 668. Runs of the first 100 ns at
+tt_1v80_27C found the cause in the register model, not in the circuit. With
+the Icarus register in d_cosim the run took 19 570 points and 74 s of CPU.
+Replacing the register's logic by fixed levels at its output cells gave
+9 738 points and 44 s, and a single XSPICE pull-down driving nothing put the
+count back at 19 570. ngspice takes about twice the time points whenever an
+event instance is present, whatever it does.
+
+A two-tone deck whose register outputs followed the same load timing
+without the Icarus model (tcr_off_window) ran in half the time, but its IMD3
+moved. make floor on that deck (half the step, a tenth of the tolerances)
+missed: the injection-on products moved by 1.01 and 0.50 dB, against 0.5 dB
+allowed, and the tight run agreed with the CI run of commit 81eca97 within
+0.15 dB on all four products. With gear integration, the doubled density
+that the event instance forced was what gave the floor recorded in 2.4.
+Trapezoidal integration at the same 25 ps step and tolerances took 65 329
+points and 274 s of CPU, and its four products lay within 0.29 dB of the
+tight gear run. The two-tone case and the balance deck now use it, and the
+two-tone case uses tcr_off_window.
+
+Benches that never load the register (gain, gain_core, loleak, idd) now
+use tcr_held, the register's output cells with their inputs low. That is
+the state RSTN low gives, which the reset test and the register bench
+check. detmon and the power-up runs keep the Icarus register, so the serial
+load is still run on the whole mixer. The gain at tt_1v80_27C moved from
+10.44 to 10.45 dB.
+
+4.4 No circuit slip moves model_error
+-------------------------------------
+
+The second circuit fault must move a figure of the model from pass to fail.
+Five slips were planted in copies of the project and the model bench run at
+tt_1v80_27C with signoff sim (24 Dec, chain of the second attempt in 4.1,
+gear integration).
+
+=====================================================  =========================================
+Slip                                                   Result
+=====================================================  =========================================
+XSTAN, XSTAP tied on sig_in, Cac's side left floating  no operating point, the bench fails
+Miller capacitor XCc 22 fF instead of 2.2 pF           amplifier unstable, noise run not settled
+Nulling resistor XRz 26 kohm instead of 2.6 kohm       amplifier unstable, noise run not settled
+XSTN, XSTP tied to VREF instead of VFB                 model_error 0.82 dB, met
+VBD replica 120 um instead of 12 um                    model_error 0.07 dB, met
+=====================================================  =========================================
+
+A bench that stops is no catch. The last slip cut the delivered injection
+to 0.32 mV and the suppression to 8.5 dB, and the model followed it, so the
+least suppression that the model gives at tt_1v80_27C (model_sweep) fell
+from 12.72 to 8.27 dB. That row is a stretch row, which signoff does not
+judge as an item, so it cannot carry the fault.
+
+The reason is in the model bench. At -25 dBm the model takes the need and
+the delivered injection from the chain run that it is compared with, so
+model_error measures how well the injection adds to the core's own IMD3,
+and a static slip moves both sides together. Only a slip that breaks that
+superposition, through settling or lines other than 10 MHz at VGRF, can
+move it. The fault stands in signoff/pending.

@@ -35,7 +35,10 @@ is named as pending, and stands in signoff/pending.
        effect), gain kept near 0 dB.
      - tests/test_blocks.py runs the buffer alone at 40 mV per side per tone
        and compares its IMD3 with the core's alone at typical: -74.1 dBc
-       against -54.2 dBc. The model's b3 term is pending with the model.
+       against -54.2 dBc. The model bench takes the buffer's b3 from a
+       buffer-alone run at the chain's own IF level at every corner
+       (model.buffer_low_dbc and buffer_high_dbc), and model_error compares
+       the model with the transistors at typical.
    * - R3
      - VGRF drives about 11 pF behind 70 ohm, phase margin near 40 degrees.
      - high
@@ -75,7 +78,8 @@ is named as pending, and stands in signoff/pending.
      - medium
      - Lead zero of rppd and MIM in the amplifier's input network; locked
        corners reach 5.1 and 9.4 ohm/sq.
-     - imd3_supp at every corner.
+     - imd3_supp at every corner, and the path phase that the model bench
+       prints at each (model.path_deg).
    * - R8
      - FFT floor and tolerances unbudgeted; default reltol hides IMD3 near
        9 uV.
@@ -83,7 +87,9 @@ is named as pending, and stands in signoff/pending.
      - reltol 1e-5, vntol 1 nV, 25 ps maximum step; every tone on a bin of
        the 200 ns period.
      - make floor: IMD3 agreed within 0.17 dB at tt_1v80_27C
-       (doc/design_notes.rst, 2.4).
+       (doc/design_notes.rst, 2.4), and within 0.31 dB on the two-tone deck
+       with trapezoidal integration and the register stand-in (24 Dec,
+       design notes 4.3). CI's CPU time is printed by each CI run.
    * - R9
      - Gate branches and detector add 0.4 pF across 200 ohm, costing 1.5 dB.
      - medium
@@ -124,7 +130,9 @@ specification.
      - high
      - Both registers of tcr reset asynchronously on RSTN low; RSTN is held
        low whenever the tester is not in use.
-     - tests/test_powerup.py wakes the model in 01 with SCK idle.
+     - tests/test_powerup.py wakes the model in 01 with SCK idle, and
+       regreset holds RSTN low from an unknown start and counts the
+       outputs still X or Z after release (reg_reset).
    * - S3
      - GAIN[3:0] have no stated level; a 1.2 V drive leaves an NMOS switch
        near VREF off and an hv inverter half on.
@@ -141,8 +149,10 @@ specification.
      - Format fixed: MSB first, SDI sampled on rising SCK, mode loaded on
        the rising edge of SLD, which is a strobe of its own and works with
        SCK stopped.
-     - Benches load the register from that timing; the cocotb register
-       bench is pending.
+     - The cocotb register bench (regbench) loads every mode code with that
+       timing and checks every output and SDO against a reference of the
+       register (reg_bench, reg_modes). The planted fault
+       tcr_shift_falling_edge, a shift on the falling edge, fails it.
 
 3. Findings of the review of the first circuit
 ==============================================
@@ -170,17 +180,18 @@ row stands in signoff/pending with its best figure.
      - Balance bench (needed against delivered injection); RF devices at a
        higher density with drain margin; strong-inversion detector with an
        rsil load; design notes 3.8 record three attempts.
-     - benches/balance.sp at the four corners, at ff, -20 C and at typical
-       process at -20 and 85 C (stretch rows balance_*), and the rows
-       imd3_supp, imd3_supp_ff_cold_high_r and imd3_supp_tt_cold.
+     - The model bench, whose chain run is benches/balance.sp, at the four
+       corners (stretch rows balance_*), the balance tables of design notes
+       3.8 for the crossings, and the rows imd3_supp,
+       imd3_supp_ff_cold_high_r and imd3_supp_tt_cold.
    * - R12
      - The needed injection rotates over the corners and adds to the path's
        phase error on the worse product.
      - high
      - The balance bench prints the ratio and angle of delivered over needed
        injection and the predicted suppression for each product.
-     - balance.ratio_low_deg, ratio_high_deg and pred_supp_db at every
-       corner (stretch row balance_phase).
+     - model.ratio_low_deg, ratio_high_deg and pred_supp_db at every
+       corner (stretch rows balance_phase and balance_pred).
    * - R13
      - A series dual-gate cell leaves its RF device saturated only near the
        LO peak, so the static a3/a2 of the RF device does not describe the
@@ -189,7 +200,7 @@ row stands in signoff/pending with its best figure.
      - The need is measured with the LO switching; the VGLO replica's rsil
        drop sets the RF drain margin at the LO peak; margin and triode share
        are printed.
-     - balance.drain_margin_v and balance.triode_share at every corner.
+     - model.drain_margin_v and model.triode_share at every corner.
    * - R14
      - A higher RF density costs gm/I, load drop and current.
      - high
@@ -203,7 +214,7 @@ row stands in signoff/pending with its best figure.
      - high
      - rsil load, whose temperature coefficient offsets part of the pair's
        mobility; the remaining spread is recorded.
-     - balance.delivered_mv at every corner; design notes 3.8.
+     - model.delivered_mv at every corner; design notes 3.8.
    * - R16
      - The near-threshold detector's step reached 23.3 dB at ss_1v60_m20C.
      - medium

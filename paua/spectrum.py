@@ -85,6 +85,33 @@ def phasors(samples, period, frequencies, start=0.0):
     return np.array(values)
 
 
+def hann_phasors(samples, period, frequencies, start=0.0):
+    """Complex peak amplitude of each frequency under a Hann window.
+
+    A slow drift in a large tone's amplitude leaks into every bin of a plain
+    FFT, a few uV at the IMD3 products of a 110 mV tone. Under a Hann window
+    that leakage falls as the cube of the bin distance. Every line of the
+    signal must then sit on an even bin, so the window holds two periods of
+    the tones' common grid and the odd bins between lines stay empty.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.fft.rfft(samples * window) / count
+    values = []
+    for frequency in frequencies:
+        cycles = frequency * period
+        index = int(round(cycles))
+        if abs(cycles - index) > 1e-6 or index < 2 or index % 2 \
+                or index >= spectrum.size - 1:
+            raise MeasurementError(
+                f"{frequency:.6g} Hz is not on an even bin of a {period:.4g} s window")
+        # 0.5 is the window's coherent gain
+        values.append(4 * spectrum[index]
+                      * np.exp(-2j * np.pi * frequency * start))
+    return np.array(values)
+
+
 def fit_phasor(time, signal, start, period, frequency, harmonics=3, order=2):
     """Phasor of a tone riding on a slow settle, by least squares.
 

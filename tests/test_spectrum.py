@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from paua.rawfile import RawFileError, read_raw, write_raw
-from paua.spectrum import (MeasurementError, imd3_dbc, resample,
-                           suppression_db, tone_amplitudes)
+from paua.spectrum import (MeasurementError, hann_phasors, imd3_dbc, phasors,
+                           resample, suppression_db, tone_amplitudes)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -130,3 +130,45 @@ def test_window_outside_run_fails():
 def test_tone_off_bin_fails():
     with pytest.raises(MeasurementError):
         tone_amplitudes(np.zeros(1024), 200e-9, [12e6])
+
+
+# ----------------------------------------------------------------------------
+# Hann window against a drifting tone
+# ----------------------------------------------------------------------------
+
+def drifting_two_tone(period, points=16384):
+    """110 mV tones whose amplitude drifts 20 uV across the window, with
+    10 uV products at 5 and 35 MHz."""
+    time = period * np.arange(points) / points
+    drift = 1 + 2e-4 * time / period
+    signal = (0.11 * drift * np.cos(2 * np.pi * 15e6 * time)
+              + 0.11 * drift * np.cos(2 * np.pi * 25e6 * time + 0.4)
+              + 10e-6 * np.cos(2 * np.pi * 5e6 * time + 1.0)
+              + 10e-6 * np.cos(2 * np.pi * 35e6 * time - 0.5)
+              + 2e-3)
+    return signal
+
+
+def test_hann_recovers_products_under_drift():
+    products = hann_phasors(drifting_two_tone(400e-9), 400e-9, [5e6, 35e6])
+    assert np.allclose(np.abs(products), 10e-6, rtol=0.02)
+    assert np.allclose(np.angle(products), [1.0, -0.5], atol=0.02)
+
+
+def test_plain_window_leaks_under_drift():
+    products = phasors(drifting_two_tone(200e-9, 8192), 200e-9, [5e6, 35e6])
+    assert np.max(np.abs(np.abs(products) - 10e-6)) > 1e-6
+
+
+def test_hann_gives_peak_amplitude_and_phase():
+    period = 400e-9
+    time = period * np.arange(8192) / 8192
+    signal = 0.05 * np.cos(2 * np.pi * 10e6 * time + 0.7)
+    value = hann_phasors(signal, period, [10e6])[0]
+    assert abs(value) == pytest.approx(0.05, rel=1e-6)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_hann_odd_bin_fails():
+    with pytest.raises(MeasurementError):
+        hann_phasors(np.zeros(4096), 200e-9, [5e6])

@@ -40,8 +40,8 @@ def tighten(deck):
     """Half the maximum step and a tenth of every tolerance."""
     deck, steps = re.subn(r"^tran 25p 1000n 0 25p$", "tran 12.5p 1000n 0 12.5p",
                           deck, flags=re.MULTILINE)
-    deck, options = re.subn(r"^option method=gear reltol=1e-5 vntol=1n abstol=1p$",
-                            "option method=gear reltol=1e-6 vntol=0.1n abstol=0.1p",
+    deck, options = re.subn(r"^option method=trap reltol=1e-5 vntol=1n abstol=1p$",
+                            "option method=trap reltol=1e-6 vntol=0.1n abstol=0.1p",
                             deck, flags=re.MULTILINE)
     if steps != 1 or options != 1:
         sys.exit("twotone deck changed: the tran or option line was not found")

@@ -29,3 +29,32 @@ XMp1 m A VDDD VDDD sg13_lv_pmos w=1u l=0.13u
 XMn2 Y m VSSD VSSD sg13_lv_nmos w=1u l=0.13u
 XMp2 Y m VDDD VDDD sg13_lv_pmos w=2u l=0.13u
 .ends tcr_cell
+
+* ---------------------------------------------------------------------------
+* Stand-ins without event instances
+* ---------------------------------------------------------------------------
+* Any XSPICE event instance, even a lone pull-down, doubles ngspice's time
+* points (design notes 4.3). Benches that only hold the register in reset,
+* and the two-tone case, use these stand-ins. The serial load itself is run
+* by detmon, the power-up runs and the register bench.
+
+* held in reset: RSTN low clears both flop pairs, so every cell input is low
+.subckt tcr_held VDDD VSSD SCK SDI SLD RSTN SDO INJ_OFF_L MON_DET_L MON_BIAS_L
+Xo1 VDDD VSSD VSSD SDO        tcr_cell
+Xo2 VDDD VSSD VSSD INJ_OFF_L  tcr_cell
+Xo3 VDDD VSSD VSSD MON_DET_L  tcr_cell
+Xo4 VDDD VSSD VSSD MON_BIAS_L tcr_cell
+.ends tcr_held
+
+* injection-off from t_off to t_normal, as tcr_model gives it when 01 and
+* then 00 are loaded with SLD rising 1.5 ns earlier (1 ns logic delay, 0.2 ns
+* output edge); every other output stays low
+.subckt tcr_off_window VDDD VSSD SDO INJ_OFF_L MON_DET_L MON_BIAS_L
++ t_off=51.5n t_normal=641.5n
+Vinj ainj VSSD pwl(0 0 {t_off} 0 {t_off+0.2n} {vddd} {t_normal} {vddd}
++ {t_normal+0.2n} 0)
+Xo1 VDDD VSSD VSSD SDO        tcr_cell
+Xo2 VDDD VSSD ainj INJ_OFF_L  tcr_cell
+Xo3 VDDD VSSD VSSD MON_DET_L  tcr_cell
+Xo4 VDDD VSSD VSSD MON_BIAS_L tcr_cell
+.ends tcr_off_window

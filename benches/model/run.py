@@ -129,25 +129,24 @@ def add_vectors(body):
 # ----------------------------------------------------------------------------
 
 def window_phasors(plot, vector, start, frequencies):
-    samples = resample(plot["time"], vector, start, PERIOD)
-    return phasors(samples, PERIOD, frequencies, start)
+    return balance_post.window_phasors(plot, vector, start, frequencies)
 
 
 def window_mean(plot, vector, start):
-    return float(np.mean(resample(plot["time"], vector, start, PERIOD)))
+    return float(np.mean(resample(plot["time"], vector, start,
+                                  balance_post.WINDOW)))
 
 
 def chain_figures(work):
     plot = run_plot(str(work / "balance.raw"))
-    time = plot["time"]
     off = balance_post.if_phasors(plot, balance_post.OFF)
     known = balance_post.if_phasors(plot, balance_post.KNOWN)
     normal = balance_post.if_phasors(plot, balance_post.NORMAL)
 
-    injected = (fit_phasor(time, plot["v(vgrf)"], balance_post.KNOWN, PERIOD, 10e6)
-                - fit_phasor(time, plot["v(vgrf)"], balance_post.OFF, PERIOD, 10e6))
-    delivered = fit_phasor(time, plot["v(vgrf)"], balance_post.NORMAL, PERIOD, 10e6)
-    beat = fit_phasor(time, plot["v(det)"], balance_post.NORMAL, PERIOD, 10e6)
+    injected = (balance_post.beat_phasor(plot, "v(vgrf)", balance_post.KNOWN)
+                - balance_post.beat_phasor(plot, "v(vgrf)", balance_post.OFF))
+    delivered = balance_post.beat_phasor(plot, "v(vgrf)", balance_post.NORMAL)
+    beat = balance_post.beat_phasor(plot, "v(det)", balance_post.NORMAL)
     if abs(injected) < 1e-6 or abs(beat) < 1e-7:
         raise BenchError("the known injection or the detector beat is missing")
 
@@ -182,8 +181,9 @@ def chain_figures(work):
 def buffer_b3(work):
     """IM3 of the buffer per IF tone cubed, both products."""
     plot = run_plot(str(work / "buffer.raw"))
-    tones = window_phasors(plot, plot["v(ifp)"] - plot["v(ifn)"],
-                           BUFFER_WINDOW, (15e6, 25e6, 5e6, 35e6))
+    samples = resample(plot["time"], plot["v(ifp)"] - plot["v(ifn)"],
+                       BUFFER_WINDOW, PERIOD)
+    tones = phasors(samples, PERIOD, (15e6, 25e6, 5e6, 35e6), BUFFER_WINDOW)
     low, high, im_low, im_high = tones
     return (im_low / (low ** 2 * np.conj(high)),
             im_high / (high ** 2 * np.conj(low)))
