@@ -65,6 +65,28 @@ def source_amplitude(dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
+def line_phasors(spectrum, period, frequencies, start, gain, even=False):
+    """Complex peak amplitude of each frequency from its own bin.
+
+    The phase is referred to t = 0. With even set, a line must sit on an
+    even bin with a bin either side, as a Hann window needs.
+    """
+    lowest, highest = (2, spectrum.size - 2) if even else (1, spectrum.size - 1)
+    values = []
+    for frequency in frequencies:
+        cycles = frequency * period
+        index = int(round(cycles))
+        if (abs(cycles - index) > 1e-6 or not lowest <= index <= highest
+                or (even and index % 2)):
+            where = "an even bin of a" if even else "a bin of a"
+            span = "window" if even else "period"
+            raise MeasurementError(
+                f"{frequency:.6g} Hz is not on {where} {period:.4g} s {span}")
+        values.append(gain * spectrum[index]
+                      * np.exp(-2j * np.pi * frequency * start))
+    return np.array(values)
+
+
 def phasors(samples, period, frequencies, start=0.0):
     """Complex peak amplitude of each frequency, phase referred to t = 0.
 
@@ -73,16 +95,7 @@ def phasors(samples, period, frequencies, start=0.0):
     """
     samples = np.asarray(samples, dtype=float)
     spectrum = np.fft.rfft(samples) / samples.size
-    values = []
-    for frequency in frequencies:
-        cycles = frequency * period
-        index = int(round(cycles))
-        if abs(cycles - index) > 1e-6 or index < 1 or index >= spectrum.size:
-            raise MeasurementError(
-                f"{frequency:.6g} Hz is not on a bin of a {period:.4g} s period")
-        values.append(2 * spectrum[index]
-                      * np.exp(-2j * np.pi * frequency * start))
-    return np.array(values)
+    return line_phasors(spectrum, period, frequencies, start, 2)
 
 
 def hann_phasors(samples, period, frequencies, start=0.0):
@@ -98,18 +111,8 @@ def hann_phasors(samples, period, frequencies, start=0.0):
     count = samples.size
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
     spectrum = np.fft.rfft(samples * window) / count
-    values = []
-    for frequency in frequencies:
-        cycles = frequency * period
-        index = int(round(cycles))
-        if abs(cycles - index) > 1e-6 or index < 2 or index % 2 \
-                or index >= spectrum.size - 1:
-            raise MeasurementError(
-                f"{frequency:.6g} Hz is not on an even bin of a {period:.4g} s window")
-        # 0.5 is the window's coherent gain
-        values.append(4 * spectrum[index]
-                      * np.exp(-2j * np.pi * frequency * start))
-    return np.array(values)
+    # 0.5 is the window's coherent gain
+    return line_phasors(spectrum, period, frequencies, start, 4, even=True)
 
 
 def fit_phasor(time, signal, start, period, frequency, harmonics=3, order=2):

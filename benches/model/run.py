@@ -128,10 +128,6 @@ def add_vectors(body):
 # Chain run, the balance deck's drive
 # ----------------------------------------------------------------------------
 
-def window_phasors(plot, vector, start, frequencies):
-    return balance_post.window_phasors(plot, vector, start, frequencies)
-
-
 def window_mean(plot, vector, start):
     return float(np.mean(resample(plot["time"], vector, start,
                                   balance_post.WINDOW)))
@@ -150,12 +146,12 @@ def chain_figures(work):
     if abs(injected) < 1e-6 or abs(beat) < 1e-7:
         raise BenchError("the known injection or the detector beat is missing")
 
-    gate = window_phasors(plot, plot["v(xcore.grf_pa)"], balance_post.OFF,
-                          (900e6, 910e6))
-    pins = window_phasors(plot, plot["v(rfp)"] - plot["v(rfn)"],
-                          balance_post.OFF, (900e6, 910e6))
-    core = window_phasors(plot, plot["v(outa)"] - plot["v(outb)"],
-                          balance_post.OFF, (15e6, 25e6))
+    gate = balance_post.window_phasors(
+        plot, plot["v(xcore.grf_pa)"], balance_post.OFF, (900e6, 910e6))
+    pins = balance_post.window_phasors(
+        plot, plot["v(rfp)"] - plot["v(rfn)"], balance_post.OFF, (900e6, 910e6))
+    core = balance_post.window_phasors(
+        plot, plot["v(outa)"] - plot["v(outb)"], balance_post.OFF, (15e6, 25e6))
     effect = (known[2:] - off[2:]) / np.array([np.conj(injected), injected])
 
     # The transistors' two-tone figure is the balance deck's normal window:
