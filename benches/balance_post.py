@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from paua.rawfile import run_plot                                   # noqa: E402
-from paua.spectrum import (MeasurementError, db, hann_phasors,  # noqa: E402
-                           resample)
+from paua.spectrum import (MeasurementError, db,  # noqa: E402
+                           settled_phasors)
 
 # Hann windows of two tone-grid periods; a plain 200 ns FFT let the tones'
 # slow amplitude drift move the products by 1 to 3 uV (design notes 4.1)
@@ -30,8 +30,7 @@ CONDUCTION = 0.1
 
 
 def window_phasors(plot, signal, start, frequencies):
-    samples = resample(plot["time"], signal, start, WINDOW, points=16384)
-    return hann_phasors(samples, WINDOW, frequencies, start)
+    return settled_phasors(plot["time"], signal, start, frequencies, WINDOW)
 
 
 def if_phasors(plot, start):

@@ -16,31 +16,34 @@ SOURCE_OHM = 50.0
 # Parameters
 # ----------------------------------------------------------------------------
 
-# Complex values are stored as [magnitude, degrees].
+# Complex values are stored as [magnitude, degrees]. A value of kind
+# per_level holds one entry for each level of levels_dbm, in that order.
 REAL, COMPLEX, LEVELS = "real", "complex", "levels"
+PER_LEVEL = "per_level"
 
+# name: (kind, block run that must give it)
 SCHEMA = {
-    "p_ref_dbm":          REAL,       # level of the block runs, per tone
-    "gate_gain":          REAL,       # RF gate tone per source tone
-    "tone_gain_low":      COMPLEX,    # IF tone at 15 MHz per source tone
-    "tone_gain_high":     COMPLEX,    # IF tone at 25 MHz per source tone
-    "gm1":                REAL,       # static on-state cell, A/V
-    "gm2":                REAL,       # A/V^2
-    "gm3":                REAL,       # A/V^3
-    "a2_low":             COMPLEX,    # effective a2/a1 with the LO switching, 1/V
-    "a2_high":            COMPLEX,
-    "a3_low":             COMPLEX,    # effective a3/a1 with the LO switching, 1/V^2
-    "a3_high":            COMPLEX,
-    "buffer_b3_low":      COMPLEX,    # buffer IM3 per IF tone cubed, 1/V^2
-    "buffer_b3_high":     COMPLEX,
-    "det_conv":           COMPLEX,    # DET beat per source tone squared, 1/V
-    "det_levels_dbm":     LEVELS,
-    "det_shape_db":       LEVELS,     # conversion against its value at p_ref
-    "path_gain":          COMPLEX,    # VGRF over DET at 10 MHz
-    "noise_out_a":        REAL,       # IF noise density, LO state A, V^2/Hz
-    "noise_out_b":        REAL,       # LO state B, V^2/Hz
-    "noise_gain":         REAL,       # IF tone per source tone, V/V
+    "p_ref_dbm":        (REAL,      "core"),       # level of the reference runs, per tone
+    "levels_dbm":       (LEVELS,    "core"),       # levels of the core and detector runs
+    "gate_gain_low":    (COMPLEX,   "input"),      # RF gate tone per source tone, 900 MHz
+    "gate_gain_high":   (COMPLEX,   "input"),      # 910 MHz
+    "tone_gain_low":    (PER_LEVEL, "core"),       # IF tone at 15 MHz per source tone
+    "tone_gain_high":   (PER_LEVEL, "core"),       # IF tone at 25 MHz per source tone
+    "a3_low":           (PER_LEVEL, "core"),       # effective a3/a1 with the LO switching, 1/V^2
+    "a3_high":          (PER_LEVEL, "core"),
+    "a2_low":           (PER_LEVEL, "core"),       # IF effect of VGRF per tone, 1/V
+    "a2_high":          (PER_LEVEL, "core"),
+    "gm1_eff":          (REAL,      "core"),       # RF device at 900 MHz, LO switching, A/V
+    "gm3_eff":          (REAL,      "core"),       # RF device at 890 MHz, A/V^3
+    "buffer_b3_low":    (COMPLEX,   "buffer"),     # buffer IM3 per IF tone cubed, 1/V^2
+    "buffer_b3_high":   (COMPLEX,   "buffer"),
+    "det_conv":         (PER_LEVEL, "detector"),   # DET beat per source tone squared, 1/V
+    "path_gain":        (COMPLEX,   "amplifier"),  # VGRF over DET at 10 MHz
+    "noise_out_a":      (REAL,      "noise"),      # IF noise density, LO state A, V^2/Hz
+    "noise_out_b":      (REAL,      "noise"),      # LO state B, V^2/Hz
+    "noise_gain":       (REAL,      "core"),       # IF tone per source tone, V/V
 }
+BLOCK_RUNS = ("input", "core", "detector", "amplifier", "buffer", "noise")
 
 
 def _real(name, value):
@@ -62,32 +65,59 @@ def _complex(name, value):
 
 
 def _levels(name, value):
-    if not isinstance(value, list) or len(value) < 2:
-        raise ValueError(f"parameter {name} is not a list of two or more "
-                         f"numbers: {value!r}")
+    if not isinstance(value, list) or not value:
+        raise ValueError(f"parameter {name} is not a list of numbers: "
+                         f"{value!r}")
     return np.array([_real(name, part) for part in value])
 
 
+def _per_level(name, value):
+    if not isinstance(value, list) or not value:
+        raise ValueError(f"parameter {name} is not a list of "
+                         f"[magnitude, degrees]: {value!r}")
+    return np.array([_complex(name, part) for part in value])
+
+
 def check_params(raw):
-    """Typed parameters from a decoded JSON object."""
+    """Typed parameters from a decoded JSON object.
+
+    Every parameter must name the block run that gave it, and that run must
+    be the one the schema expects, so a file filled from a run of the whole
+    mixer is refused.
+    """
     if not isinstance(raw, dict):
         raise ValueError("parameters are not a JSON object")
-    readers = {REAL: _real, COMPLEX: _complex, LEVELS: _levels}
+    sources = raw.get("sources")
+    if not isinstance(sources, dict):
+        raise ValueError("parameters name no block run for any value "
+                         "(no 'sources' object)")
+    readers = {REAL: _real, COMPLEX: _complex, LEVELS: _levels,
+               PER_LEVEL: _per_level}
     params = {}
-    for name, kind in SCHEMA.items():
+    for name, (kind, block) in SCHEMA.items():
         if name not in raw:
             raise ValueError(f"parameter {name} is missing")
+        if sources.get(name) != block:
+            raise ValueError(f"parameter {name} comes from "
+                             f"{sources.get(name)!r}, not from the {block} "
+                             f"block run")
         params[name] = readers[kind](name, raw[name])
 
-    levels, shape = params["det_levels_dbm"], params["det_shape_db"]
-    if levels.size != shape.size:
-        raise ValueError("parameter det_shape_db does not match "
-                         "det_levels_dbm in length")
+    levels = params["levels_dbm"]
     if np.any(np.diff(levels) <= 0):
-        raise ValueError("parameter det_levels_dbm is not increasing")
-    for name in ("gate_gain", "noise_gain", "noise_out_a", "noise_out_b"):
+        raise ValueError("parameter levels_dbm is not increasing")
+    if not np.any(np.isclose(levels, params["p_ref_dbm"])):
+        raise ValueError("parameter p_ref_dbm is not one of levels_dbm")
+    for name, (kind, _) in SCHEMA.items():
+        if kind == PER_LEVEL and params[name].size != levels.size:
+            raise ValueError(f"parameter {name} does not match levels_dbm "
+                             f"in length")
+    for name in ("noise_gain", "noise_out_a", "noise_out_b"):
         if not params[name] > 0:
             raise ValueError(f"parameter {name} must be positive")
+    for name in ("gate_gain_low", "gate_gain_high"):
+        if not abs(params[name]) > 0:
+            raise ValueError(f"parameter {name} must not be zero")
     return params
 
 
@@ -99,23 +129,31 @@ def load_params(path):
     return check_params(raw)
 
 
-def export_params(params):
+def _pair(value):
+    value = complex(value)
+    return [float(abs(value)), float(np.degrees(np.angle(value)))]
+
+
+def export_params(params, sources=None):
     """JSON-ready form of typed parameters, complex as [magnitude, degrees]."""
     out = {}
-    for name, kind in SCHEMA.items():
+    for name, (kind, block) in SCHEMA.items():
         value = params[name]
         if kind == COMPLEX:
-            value = complex(value)
-            out[name] = [float(abs(value)), float(np.degrees(np.angle(value)))]
+            out[name] = _pair(value)
+        elif kind == PER_LEVEL:
+            out[name] = [_pair(v) for v in value]
         elif kind == LEVELS:
             out[name] = [float(v) for v in value]
         else:
             out[name] = float(value)
+    out["sources"] = dict(sources) if sources is not None else {
+        name: block for name, (_, block) in SCHEMA.items()}
     return out
 
 
 # ----------------------------------------------------------------------------
-# Drive levels
+# Drive levels and the level law
 # ----------------------------------------------------------------------------
 
 def source_amplitude(p_dbm):
@@ -128,18 +166,38 @@ def iip3_amplitude(a1, a3):
     return math.sqrt(4 / 3 * abs(a1 / a3))
 
 
-def detector_beat(params, p_dbm):
-    """DET beat phasor, with the detector's law taken from its level run."""
+def at_level(params, name, p_dbm):
+    """A per-level parameter at any level, straight in the source power.
+
+    A fifth-order term adds (25/6) a5 A^2 to the effective a3, and a fourth-
+    order detector term adds to its conversion in the same way, so each is
+    linear in the tone's power. Between the runs' levels the value is
+    interpolated on that line, beyond them the end segment goes on, and a
+    single level gives a flat law.
+    """
+    values = params[name]
+    power = source_amplitude(params["levels_dbm"]) ** 2
+    if values.size == 1:
+        return complex(values[0])
+    here = source_amplitude(p_dbm) ** 2
+    k = int(np.clip(np.searchsorted(power, here) - 1, 0, power.size - 2))
+    slope = (values[k + 1] - values[k]) / (power[k + 1] - power[k])
+    return complex(values[k] + slope * (here - power[k]))
+
+
+def gates(params, p_dbm):
     source = source_amplitude(p_dbm)
-    shape_db = np.interp(p_dbm, params["det_levels_dbm"],
-                         params["det_shape_db"])
-    if not params["det_levels_dbm"][0] <= p_dbm <= params["det_levels_dbm"][-1]:
-        # outside the run, the end slopes go on
-        levels, shape = params["det_levels_dbm"], params["det_shape_db"]
-        end = 0 if p_dbm < levels[0] else -2
-        slope = (shape[end + 1] - shape[end]) / (levels[end + 1] - levels[end])
-        shape_db = shape[end] + slope * (p_dbm - levels[end])
-    return params["det_conv"] * source ** 2 * 10 ** (shape_db / 20)
+    return params["gate_gain_low"] * source, params["gate_gain_high"] * source
+
+
+def detector_beat(params, p_dbm):
+    """DET beat phasor at one level per tone."""
+    return at_level(params, "det_conv", p_dbm) * source_amplitude(p_dbm) ** 2
+
+
+def delivered(params, p_dbm):
+    """Injection at VGRF, the path gain on the detector's beat."""
+    return params["path_gain"] * detector_beat(params, p_dbm)
 
 
 # ----------------------------------------------------------------------------
@@ -149,24 +207,24 @@ def detector_beat(params, p_dbm):
 def imd3(params, p_dbm, injection=True):
     """IF tones and IM3 phasors of both products at one level per tone.
 
-    The lower product 2 f1 - f2 sees the conjugate of the injected phasor
-    and is held against the 15 MHz tone, the upper one sees the phasor itself
-    and is held against 25 MHz.
+    The lower product 2 f1 - f2 grows as g1^2 conj(g2), sees the conjugate
+    of the injected phasor and is held against the 15 MHz tone. The upper
+    one grows as g2^2 conj(g1), sees the phasor itself and is held against
+    25 MHz.
     """
     source = source_amplitude(p_dbm)
-    gate = params["gate_gain"] * source
-    tone_low = params["tone_gain_low"] * source
-    tone_high = params["tone_gain_high"] * source
-
-    injected = params["path_gain"] * detector_beat(params, p_dbm)
-    if not injection:
-        injected = 0j
+    gate_low, gate_high = gates(params, p_dbm)
+    tone_low = at_level(params, "tone_gain_low", p_dbm) * source
+    tone_high = at_level(params, "tone_gain_high", p_dbm) * source
+    injected = delivered(params, p_dbm) if injection else 0j
 
     # core: i = a1 v + a2 v^2 + a3 v^3 on the gate, referred to the tone
-    core_low = tone_low * (0.75 * params["a3_low"] * gate ** 2
-                           + params["a2_low"] * np.conj(injected))
-    core_high = tone_high * (0.75 * params["a3_high"] * gate ** 2
-                             + params["a2_high"] * injected)
+    core_low = tone_low * (
+        0.75 * at_level(params, "a3_low", p_dbm) * gate_low * np.conj(gate_high)
+        + at_level(params, "a2_low", p_dbm) * np.conj(injected))
+    core_high = tone_high * (
+        0.75 * at_level(params, "a3_high", p_dbm) * gate_high * np.conj(gate_low)
+        + at_level(params, "a2_high", p_dbm) * injected)
 
     # buffer third-order term, after the core
     buffer_low = params["buffer_b3_low"] * tone_low ** 2 * np.conj(tone_high)
@@ -208,14 +266,30 @@ def mode_suppression_db(params, inj_off, mon_det, mon_bias, p_dbm=-25.0):
     return suppression_db(params, p_dbm)
 
 
+def need(params, p_dbm):
+    """Injection at VGRF that cancels each product, buffer term included.
+
+    Both are given as the phasor at VGRF, so the lower product's need is
+    the conjugate of what its own term takes.
+    """
+    out = imd3(params, p_dbm, injection=False)
+    need_low = -out["im3_low"] / (
+        out["tone_low"] * at_level(params, "a2_low", p_dbm))
+    need_high = -out["im3_high"] / (
+        out["tone_high"] * at_level(params, "a2_high", p_dbm))
+    return np.array([np.conj(need_low), need_high])
+
+
 def ratio(params, p_dbm):
-    """Delivered over needed injection on each product, as complex ratios."""
-    source = source_amplitude(p_dbm)
-    gate = params["gate_gain"] * source
-    injected = params["path_gain"] * detector_beat(params, p_dbm)
-    need_low = -0.75 * params["a3_low"] * gate ** 2 / params["a2_low"]
-    need_high = -0.75 * params["a3_high"] * gate ** 2 / params["a2_high"]
-    return np.conj(injected) / need_low, injected / need_high
+    """Delivered over needed injection on each product, as complex ratios.
+
+    For the lower product both sides are conjugated, so its angle reads as
+    the term it turns in that product.
+    """
+    injected = delivered(params, p_dbm)
+    wanted = need(params, p_dbm)
+    return np.array([np.conj(injected) / np.conj(wanted[0]),
+                     injected / wanted[1]])
 
 
 # ----------------------------------------------------------------------------

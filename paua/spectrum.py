@@ -132,3 +132,13 @@ def fit_phasor(time, signal, start, period, frequency, harmonics=3, order=2):
                                    rcond=None)
     cosine, sine = solution[order + 1], solution[order + 2]
     return complex(cosine, -sine)
+
+
+def settled_phasors(time, signal, start, frequencies, window=400e-9):
+    """Hann phasors of a simulated signal over one settled window from start.
+
+    The window holds two periods of the 5 MHz tone grid, so every line of
+    the two-tone case sits on an even bin. The phase is referred to t = 0.
+    """
+    samples = resample(time, signal, start, window, points=16384)
+    return hann_phasors(samples, window, frequencies, start)

@@ -8,338 +8,258 @@ import json
 import math
 import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
 
-import balance_post                                       # noqa: E402
+import core                                               # noqa: E402
+import output                                             # noqa: E402
+import path                                               # noqa: E402
+from blocks import BenchError, folder, simulate          # noqa: E402
 from paua import model                                    # noqa: E402
-from paua.rawfile import run_plot                         # noqa: E402
-from paua.spectrum import db, fit_phasor, phasors, resample  # noqa: E402
+from paua.spectrum import db                              # noqa: E402
 
 P_REF = -25.0
+TYPICAL_LEVELS = (-35.0, -25.0, -15.0)
 SWEEP_DBM = np.arange(-35.0, -14.5, 1.0)
-DET_LEVELS = (-35.0, -25.0, -15.0)
-DET_WINDOW = 100e-9
-BUFFER_WINDOW = 1200e-9
-PERIOD = 200e-9
-CELL_SPAN = 0.1
-PARALLEL = 2
-
-ERROR_LINE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*doanalyses:.*"
-                        r"failed|.*timestep too small)", re.I | re.M)
+PARALLEL = 3
 
 
-# The kit's compact models are OSDI modules, which a deck run from its own
-# folder must load itself.
-OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.tech/ngspice/osdi"
-SPICEINIT = "set num_threads=1\n" + "".join(
-    f"osdi '{OSDI / name}'\n"
-    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+def typical():
+    """The typical corner itself, not a temperature or supply moved from it."""
+    return (os.environ.get("SIGNOFF_PROCESS") == "tt"
+            and math.isclose(float(os.environ["SIGNOFF_VDD"]), 1.8)
+            and math.isclose(float(os.environ["SIGNOFF_TEMP"]), 27.0))
 
 
-class BenchError(RuntimeError):
-    pass
+def level_name(level):
+    return f"m{-level:.0f}"
 
 
 # ----------------------------------------------------------------------------
-# Decks
+# Parameters from the block runs
 # ----------------------------------------------------------------------------
 
-def inline(text, seen=()):
-    """The deck body with its project includes pasted in."""
-    out = []
-    for line in text.splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match and not match[1].startswith("/"):
-            path = ROOT / match[1]
-            if path in seen:
-                continue
-            out.append(inline(path.read_text(), seen + (path,)))
-        else:
-            out.append(line)
-    return "\n".join(out)
+def core_terms(run, pins, b3, source):
+    """Tone gain, effective a3 and the injection's effect of one core run.
+
+    The run's pins sit about 1 % under the whole circuit's, behind the bench
+    resistors, so the tones are referred to the pins it measured and a3 to
+    the gates it measured.
+    """
+    tones, im3 = run["tones"], run["im3_off"]
+    buffer = np.array([b3[0] * tones[0] ** 2 * np.conj(tones[1]),
+                       b3[1] * tones[1] ** 2 * np.conj(tones[0])])
+    own = im3 - buffer
+    gate_low, gate_high = run["gates"]
+    a3 = np.array([own[0] / (0.75 * tones[0] * gate_low * np.conj(gate_high)),
+                   own[1] / (0.75 * tones[1] * gate_high * np.conj(gate_low))])
+
+    # The known window's tones move a little with the injection, so each
+    # product is taken against its own window's tone.
+    change = run["im3_known"] / run["tones_known"] - im3 / tones
+    injected = run["injected"]
+    if abs(injected) < 1e-6:
+        raise BenchError("the core run's known injection did not reach VGRF")
+    a2 = np.array([change[0] / np.conj(injected), change[1] / injected])
+
+    # whole circuit's pin phasor over the run's, both as a SIN source gives it
+    scale = source * -1j * pins / run["pins"]
+    return tones * scale / source, a3, a2
 
 
-def set_param(text, name, value):
-    pattern = re.compile(rf"(^\.param\b.*?\b{name}\s*=\s*)([^\s]+)", re.M | re.I)
-    if not pattern.search(text):
-        raise BenchError(f"deck has no .param {name}")
-    return pattern.sub(lambda m: m[1] + f"{value:.6g}", text, count=1)
+def build_params(levels, amplifier, network, cores, detectors, buffer, noise):
+    pins = network["pins"]
+    # transient phasors per source amplitude: a SIN source is -j times it
+    gate = -1j * network["gates"]
+    reference = cores[levels.index(P_REF)]
+    b3 = buffer["b3"]
 
+    tone_low, tone_high, a3_low, a3_high, a2_low, a2_high, conv = ([] for _ in range(7))
+    for level, run, detected in zip(levels, cores, detectors):
+        source = model.source_amplitude(level)
+        tone, a3, a2 = core_terms(run, pins, b3, source)
+        tone_low.append(tone[0])
+        tone_high.append(tone[1])
+        a3_low.append(a3[0])
+        a3_high.append(a3[1])
+        a2_low.append(a2[0])
+        a2_high.append(a2[1])
+        measured = detected["pins"]
+        per_pins = detected["beat"] / (measured[1] * np.conj(measured[0]))
+        conv.append(per_pins * pins[1] * np.conj(pins[0]))
 
-def write_deck(work, source, params=None, edit=None):
-    """Run folder with the corner header, the netlist and the deck body."""
-    work.mkdir(parents=True, exist_ok=True)
-    title, _, body = source.read_text().partition("\n")
-    body = inline(body)
-    for name, value in (params or {}).items():
-        body = set_param(body, name, value)
-    if edit:
-        body = edit(body)
-    shutil.copy(os.environ["SIGNOFF_NETLIST"], work / "cells.spice")
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    (work / "run.sp").write_text(
-        f"{title}\n{header}\n.include cells.spice\n{body}\n")
-    (work / ".spiceinit").write_text(SPICEINIT)
-    return work
-
-
-def simulate(work):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(work / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
-                              stdout=log, stderr=subprocess.STDOUT,
-                              env=environment)
-    text = (work / "run.log").read_text(errors="replace")
-    bad = ERROR_LINE.search(text)
-    if done.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit {done.returncode}"
-        raise BenchError(f"{work.name}: ngspice failed ({reason})")
-    return work
-
-
-def run_all(works):
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        return list(pool.map(simulate, works))
-
-
-def add_vectors(body):
-    """Balance deck with the model's extra vectors saved and written."""
-    extra = " v(det) v(xcore.grf_pa) v(rfp) v(rfn) v(outa) v(outb) v(vglo)"
-    for pattern in (r"^save .*$", r"^write balance\.raw .*$"):
-        body, count = re.subn(pattern, lambda m: m[0] + extra, body,
-                              count=1, flags=re.M)
-        if count != 1:
-            raise BenchError(f"balance deck has no line {pattern}")
-    return body
-
-
-# ----------------------------------------------------------------------------
-# Chain run, the balance deck's drive
-# ----------------------------------------------------------------------------
-
-def window_mean(plot, vector, start):
-    return float(np.mean(resample(plot["time"], vector, start,
-                                  balance_post.WINDOW)))
-
-
-def chain_figures(work):
-    plot = run_plot(str(work / "balance.raw"))
-    off = balance_post.if_phasors(plot, balance_post.OFF)
-    known = balance_post.if_phasors(plot, balance_post.KNOWN)
-    normal = balance_post.if_phasors(plot, balance_post.NORMAL)
-
-    injected = (balance_post.beat_phasor(plot, "v(vgrf)", balance_post.KNOWN)
-                - balance_post.beat_phasor(plot, "v(vgrf)", balance_post.OFF))
-    delivered = balance_post.beat_phasor(plot, "v(vgrf)", balance_post.NORMAL)
-    beat = balance_post.beat_phasor(plot, "v(det)", balance_post.NORMAL)
-    if abs(injected) < 1e-6 or abs(beat) < 1e-7:
-        raise BenchError("the known injection or the detector beat is missing")
-
-    gate = balance_post.window_phasors(
-        plot, plot["v(xcore.grf_pa)"], balance_post.OFF, (900e6, 910e6))
-    pins = balance_post.window_phasors(
-        plot, plot["v(rfp)"] - plot["v(rfn)"], balance_post.OFF, (900e6, 910e6))
-    core = balance_post.window_phasors(
-        plot, plot["v(outa)"] - plot["v(outb)"], balance_post.OFF, (15e6, 25e6))
-    effect = (known[2:] - off[2:]) / np.array([np.conj(injected), injected])
-
-    # The transistors' two-tone figure is the balance deck's normal window:
-    # the whole signal chain in normal mode at -25 dBm per tone with the
-    # trimmed code, as in the two-tone case but without the register.
-    achieved = db(np.abs(off[2:]) / np.abs(normal[2:])) - db(
-        np.abs(off[:2]) / np.abs(normal[:2]))
-
-    return {"off": off, "effect": effect, "beat": beat,
-            "delivered": delivered, "achieved": achieved,
-            "gate": float(np.mean(np.abs(gate))),
-            "pins": float(np.mean(np.abs(pins))),
-            "core_tone": float(np.mean(np.abs(core))),
-            "vout": window_mean(plot, plot["v(outa)"], balance_post.OFF),
-            "vgrf": window_mean(plot, plot["v(vgrf)"], balance_post.NORMAL),
-            "vglo": window_mean(plot, plot["v(vglo)"], balance_post.NORMAL)}
+    params = {
+        "p_ref_dbm": P_REF, "levels_dbm": np.array(levels),
+        "gate_gain_low": gate[0], "gate_gain_high": gate[1],
+        "tone_gain_low": np.array(tone_low), "tone_gain_high": np.array(tone_high),
+        "a3_low": np.array(a3_low), "a3_high": np.array(a3_high),
+        "a2_low": np.array(a2_low), "a2_high": np.array(a2_high),
+        "gm1_eff": reference["gm1_eff"], "gm3_eff": reference["gm3_eff"],
+        "buffer_b3_low": b3[0], "buffer_b3_high": b3[1],
+        "det_conv": np.array(conv),
+        "path_gain": amplifier["path_gain"],
+        "noise_out_a": noise["noise_out_a"], "noise_out_b": noise["noise_out_b"],
+        "noise_gain": abs(tone_low[levels.index(P_REF)]),
+    }
+    raw = model.export_params(params)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    raw["generated_by"] = (f"benches/model/run.py, block runs at {corner}, "
+                           f"{os.environ.get('SIGNOFF_TEMP', '?')} C, "
+                           f"{os.environ.get('SIGNOFF_VDD', '?')} V")
+    return raw
 
 
 # ----------------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------------
 
-def buffer_b3(work):
-    """IM3 of the buffer per IF tone cubed, both products."""
-    plot = run_plot(str(work / "buffer.raw"))
-    samples = resample(plot["time"], plot["v(ifp)"] - plot["v(ifn)"],
-                       BUFFER_WINDOW, PERIOD)
-    tones = phasors(samples, PERIOD, (15e6, 25e6, 5e6, 35e6), BUFFER_WINDOW)
-    low, high, im_low, im_high = tones
-    return (im_low / (low ** 2 * np.conj(high)),
-            im_high / (high ** 2 * np.conj(low)))
+def run_blocks(work, levels, compare):
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        comparison = (pool.submit(simulate, output.comparison_deck(work / "compare"))
+                      if compare else None)
 
+        amplifier = path.amplifier(work / "amplifier")
+        network = core.input_network(work / "input", amplifier["vgrf"])
+        pins = network["pins"]
 
-def detector_shape(works, pins):
-    conversion = []
-    for work, level in zip(works, DET_LEVELS):
-        plot = run_plot(str(work / "detector.raw"))
-        beat = fit_phasor(plot["time"], plot["v(det)"], DET_WINDOW, PERIOD, 10e6)
-        tone = pins * 10 ** ((level - P_REF) / 20)
-        conversion.append(abs(beat) / tone ** 2)
-    reference = conversion[DET_LEVELS.index(P_REF)]
-    return [float(db(value / reference)) for value in conversion]
+        core_jobs = [pool.submit(simulate, core.core_deck(
+            work, amplifier["vgrf"], pins, level)) for level in levels]
+        detector_jobs = [pool.submit(simulate, path.detector_deck(
+            work / f"detector_{level_name(level)}", pins, level))
+            for level in levels]
+        noise_job = pool.submit(simulate, output.noise_deck(
+            work / "noise", amplifier["vgrf"]))
 
+        reference = core.core_figures(core_jobs[levels.index(P_REF)].result())
+        atone = float(np.mean(np.abs(reference["out_tones"]))) / 2
+        buffer = output.buffer_figures(simulate(output.buffer_deck(
+            work / "buffer", atone, reference["vout"])))
 
-def cell_coefficients(work, center):
-    data = np.loadtxt(work / "cell_sweep.txt")
-    gate, current = data[:, 0] - center, data[:, 1]
-    near = np.abs(gate) <= CELL_SPAN
-    fit = np.polynomial.polynomial.polyfit(gate[near], current[near], 5)
-    return fit[1], fit[2], fit[3]
-
-
-def run_post(work, script):
-    """A bench's post script on a run folder of this bench; its output."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(work))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / script)],
-                          cwd=ROOT, env=environment, capture_output=True,
-                          text=True)
-    (work / "post.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{work.name}: {script} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
-def noise_terms(work):
-    values = dict(re.findall(r"^(\w+) = (\S+)$", run_post(work, "noise_post.py"), re.M))
-    try:
-        return ((float(values["noise_out_a_nv"]) * 1e-9) ** 2,
-                (float(values["noise_out_b_nv"]) * 1e-9) ** 2,
-                10 ** (float(values["noise_conv_gain_db"]) / 20))
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"noise post printed no {error}") from error
+        cores = [core.core_figures(job.result()) for job in core_jobs]
+        detectors = [path.detector_figures(job.result()) for job in detector_jobs]
+        noise = output.noise_figures(noise_job.result())
+        whole = (output.comparison_figures(comparison.result())
+                 if comparison else None)
+    return amplifier, network, cores, detectors, buffer, noise, whole
 
 
 # ----------------------------------------------------------------------------
-# Parameters
+# Printing
 # ----------------------------------------------------------------------------
 
-def build_params(chain, b3, shape, cell, noise):
-    source = model.source_amplitude(P_REF)
-    off = chain["off"]
-    tones = off[:2]
-    buffer_low = b3[0] * tones[0] ** 2 * np.conj(tones[1])
-    buffer_high = b3[1] * tones[1] ** 2 * np.conj(tones[0])
-    core = off[2:] - np.array([buffer_low, buffer_high])
-    a2 = chain["effect"] / tones
-    a3 = core / (tones * 0.75 * chain["gate"] ** 2)
-
-    def pair(value):
-        return [float(abs(value)), float(np.degrees(np.angle(value)))]
-
-    return {
-        "generated_by": "benches/model/run.py, block runs at "
-                        + os.environ.get("SIGNOFF_CORNER", "unknown corner"),
-        "p_ref_dbm": P_REF,
-        "gate_gain": chain["gate"] / source,
-        "tone_gain_low": pair(tones[0] / source),
-        "tone_gain_high": pair(tones[1] / source),
-        "gm1": float(cell[0]), "gm2": float(cell[1]), "gm3": float(cell[2]),
-        "a2_low": pair(a2[0]), "a2_high": pair(a2[1]),
-        "a3_low": pair(a3[0]), "a3_high": pair(a3[1]),
-        "buffer_b3_low": pair(b3[0]), "buffer_b3_high": pair(b3[1]),
-        "det_conv": pair(chain["beat"] / source ** 2),
-        "det_levels_dbm": list(DET_LEVELS),
-        "det_shape_db": shape,
-        "path_gain": pair(chain["delivered"] / chain["beat"]),
-        "noise_out_a": noise[0], "noise_out_b": noise[1],
-        "noise_gain": noise[2],
-    }
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
 
 
-# ----------------------------------------------------------------------------
-# Main
-# ----------------------------------------------------------------------------
+def show_complex(name, value, scale=1.0, digits=4):
+    show(name, abs(value) * scale, digits)
+    show(f"{name}_deg", float(np.degrees(np.angle(value))), 2)
+
+
+def print_biases(amplifier, network, cores, detectors, whole, levels):
+    """Block runs' bias nets beside the whole mixer's, in mV from it."""
+    reference = cores[levels.index(P_REF)]
+    detector = detectors[levels.index(P_REF)]
+    runs = {"amplifier": amplifier, "input": network, "core": reference,
+            "detector": detector}
+    for net in ("vref", "vglo", "vgrf"):
+        show(f"chain_{net}_v", whole[net], 4)
+        worst = 0.0
+        for name, run in runs.items():
+            if net in run:
+                show(f"{name}_{net}_v", run[net], 4)
+                worst = max(worst, abs(run[net] - whole[net]))
+        show(f"bias_{net}_worst_mv", 1e3 * worst, 2)
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--export", help="also write the parameters here")
     args = parser.parse_args()
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    here = ROOT / "benches/model"
+    work = folder()
+    compare = typical()
+    levels = list(TYPICAL_LEVELS) if compare else [P_REF]
 
-    # chain and noise first, the block runs take their levels from the chain
-    chain_work = write_deck(folder / "chain", ROOT / "benches/balance.sp",
-                            edit=add_vectors)
-    noise_work = write_deck(folder / "noise", ROOT / "benches/noise.sp")
-    run_all([chain_work, noise_work])
-    chain = chain_figures(chain_work)
+    amplifier, network, cores, detectors, buffer, noise, whole = run_blocks(
+        work, levels, compare)
 
-    # balance figures of the same chain run, printed for the stretch rows
-    print(run_post(chain_work, "balance_post.py"), end="")
-    noise = noise_terms(noise_work)
-
-    works = [write_deck(folder / "buffer", here / "buffer.sp",
-                        {"atone": chain["core_tone"] / 2, "vout": chain["vout"]}),
-             write_deck(folder / "cell", here / "cell.sp",
-                        {"vgrf": chain["vgrf"], "vglo": chain["vglo"],
-                         "vout": chain["vout"]})]
-    for level in DET_LEVELS:
-        arf = chain["pins"] * 10 ** ((level - P_REF) / 20)
-        works.append(write_deck(folder / f"detector_{-level:.0f}",
-                                here / "detector.sp", {"arf": arf}))
-    run_all(works)
-
-    b3 = buffer_b3(works[0])
-    cell = cell_coefficients(works[1], chain["vgrf"])
-    shape = detector_shape(works[2:], chain["pins"])
-
-    raw = build_params(chain, b3, shape, cell, noise)
+    raw = build_params(levels, amplifier, network, cores, detectors, buffer, noise)
     params = model.check_params(raw)
     text = json.dumps(raw, indent=2) + "\n"
-    (folder / "params.json").write_text(text)
+    (work / "params.json").write_text(text)
     if args.export:
         pathlib.Path(args.export).write_text(text)
 
-    predicted = model.suppression_pair_db(params, P_REF)
-    achieved = chain["achieved"]
-    sweep = [model.suppression_db(params, level) for level in SWEEP_DBM]
-    ratio = model.ratio(params, P_REF)
-    static_ratio = cell[2] / cell[1]
-
-    print(f"model_gate_mv = {1e3 * chain['gate']:.3f}")
-    print(f"model_gm1_ma_v = {1e3 * cell[0]:.4f}")
-    print(f"model_gm2_ma_v2 = {1e3 * cell[1]:.4f}")
-    print(f"model_gm3_ma_v3 = {1e3 * cell[2]:.4f}")
-    print(f"model_static_a3_a2 = {static_ratio:.4f}")
+    # block figures
+    reference = cores[levels.index(P_REF)]
+    source = model.source_amplitude(P_REF)
+    show("model_gate_mv", 1e3 * abs(params["gate_gain_low"]) * source, 3)
+    show("model_core_gate_ratio",
+         float(np.mean(np.abs(reference["gates"]))) / (abs(params["gate_gain_low"]) * source))
+    show("drain_margin_v", reference["drain_margin"])
+    show("triode_share", reference["triode_share"])
+    show("model_gm1_eff_ma_v", 1e3 * params["gm1_eff"])
+    show("model_gm3_eff_ma_v3", 1e3 * params["gm3_eff"])
     for name, k in (("low", 0), ("high", 1)):
-        effective = params[f"a3_{name}"] / params[f"a2_{name}"]
-        print(f"model_a3_a2_{name} = {abs(effective):.4f}")
-        print(f"model_a3_a2_{name}_deg = {np.degrees(np.angle(effective)):.2f}")
-        print(f"model_ratio_{name} = {abs(ratio[k]):.4f}")
-        print(f"model_ratio_{name}_deg = {np.degrees(np.angle(ratio[k])):.2f}")
-        print(f"model_buffer_{name}_dbc = "
-              f"{db(abs(params[f'buffer_b3_{name}'])) + 2 * db(abs(chain['off'][k])):.2f}")
-        print(f"model_supp_{name}_db = {predicted[k]:.2f}")
-        print(f"chain_supp_{name}_db = {achieved[k]:.2f}")
-    print(f"model_det_conv = {abs(params['det_conv']):.5f}")
-    for level, value in zip(DET_LEVELS, shape):
-        print(f"model_det_shape_{-level:.0f}_db = {value:.3f}")
-    print(f"model_path_gain = {abs(params['path_gain']):.4f}")
-    print(f"model_path_deg = {np.degrees(np.angle(params['path_gain'])):.2f}")
-    print(f"model_nf_dsb_db = {model.nf_dsb_db(params):.2f}")
-    print(f"model_supp_db = {min(predicted):.2f}")
-    print(f"chain_supp_db = {min(achieved):.2f}")
-    print(f"supp_error_db = {abs(min(predicted) - min(achieved)):.2f}")
-    print(f"supp_min_db = {min(sweep):.2f}")
+        for level in levels:
+            tag = level_name(level)
+            a3 = model.at_level(params, f"a3_{name}", level)
+            a2 = model.at_level(params, f"a2_{name}", level)
+            show_complex(f"model_a3_{name}_{tag}", a3)
+            show_complex(f"model_a2_{name}_{tag}", a2)
+        show(f"model_buffer_{name}_dbc",
+             db(abs(params[f"buffer_b3_{name}"])) + 2 * db(abs(reference["tones"][k])), 2)
+    for level in levels:
+        show_complex(f"model_det_conv_{level_name(level)}",
+                     model.at_level(params, "det_conv", level))
+    show_complex("model_path_gain", params["path_gain"])
+    show("model_nf_dsb_db", model.nf_dsb_db(params), 2)
+
+    # balance at the reference level, from the block runs
+    need = model.need(params, P_REF)
+    injected = model.delivered(params, P_REF)
+    ratio = model.ratio(params, P_REF)
+    predicted = model.suppression_pair_db(params, P_REF)
+    off = model.imd3_dbc(params, P_REF, injection=False)
+    show_complex("delivered_mv", injected, 1e3)
+    for name, k in (("low", 0), ("high", 1)):
+        show(f"imd3_off_{name}_dbc", off[k], 2)
+        show_complex(f"need_{name}_mv", need[k], 1e3)
+        show_complex(f"ratio_{name}", ratio[k])
+        show(f"pred_supp_{name}_db", predicted[k], 2)
+    worst = int(np.argmax(np.abs(np.abs(ratio) - 1)))
+    show("ratio_worst", abs(ratio[worst]))
+    angles = np.degrees(np.angle(ratio))
+    show("ratio_phase_worst_deg", angles[np.argmax(np.abs(angles))], 2)
+    show("pred_supp_db", min(predicted), 2)
+
+    # level sweep of the model
+    sweep = [model.suppression_db(params, level) for level in SWEEP_DBM]
     if not all(math.isfinite(value) for value in sweep):
         raise BenchError("model suppression is not finite over the sweep")
+    for level in levels:
+        show(f"model_supp_{level_name(level)}_db", model.suppression_db(params, level), 2)
+    show("supp_min_db", min(sweep), 2)
+
+    if whole is None:
+        return
+
+    # transistors: the two-tone case of the whole mixer at typical
+    print_biases(amplifier, network, cores, detectors, whole, levels)
+    on_off = (whole["on"][2:] / whole["on"][:2]) / (whole["off"][2:] / whole["off"][:2])
+    achieved = whole["supp"]
+    for name, k in (("low", 0), ("high", 1)):
+        show(f"chain_imd3_off_{name}_dbc", db(abs(whole["off"][2 + k] / whole["off"][k])), 2)
+        show_complex(f"chain_ratio_{name}", 1 - on_off[k])
+        show(f"chain_supp_{name}_db", achieved[k], 2)
+    show("model_supp_db", min(predicted), 2)
+    show("chain_supp_db", min(achieved), 2)
+    show("supp_error_db", abs(min(predicted) - min(achieved)), 2)
 
 
 if __name__ == "__main__":
