@@ -7,32 +7,64 @@ import argparse
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from paua.rawfile import run_plot                      # noqa: E402
-from paua.spectrum import (db, imd3_dbc, resample, source_amplitude,  # noqa: E402
-                           suppression_db)
+from paua.rawfile import run_plot                                 # noqa: E402
+from paua.spectrum import (MeasurementError, db,                 # noqa: E402
+                           settled_phasors, source_amplitude, suppression_db)
 
-PERIOD = 200e-9
+# Hann windows of two tone-grid periods, so that every line sits on an even
+# bin and the tones' slow drift stays out of the product bins
+WINDOW = 400e-9
 IF_LOW, IF_HIGH = 15e6, 25e6
 SOURCE_DBM = -25.0
 
+# window starts, injection off and normal
+OFF, NORMAL = 400e-9, 1100e-9
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def imd3_phasors(time, signal, start, f1=IF_LOW, f2=IF_HIGH):
+    """Lower tone, upper tone, 2 low - high and 2 high - low, in that order."""
+    low, high = sorted((f1, f2))
+    return settled_phasors(time, signal, start,
+                           (low, high, 2 * low - high, 2 * high - low), WINDOW)
+
+
+def imd3_levels(values):
+    """IMD3 of each product against its neighbouring tone, in dBc."""
+    tone_low, tone_high, product_low, product_high = np.abs(values)
+    if min(tone_low, tone_high) <= 0:
+        raise MeasurementError("a wanted tone is absent")
+    return {"tone_low": tone_low, "tone_high": tone_high,
+            "imd3_low_dbc": db(product_low / tone_low),
+            "imd3_high_dbc": db(product_high / tone_high)}
+
+
+def window_phasors(plot, start):
+    """IF phasors at 15, 25, 5 and 35 MHz over one window of a two-tone run."""
+    return imd3_phasors(plot["time"], plot["v(ifp)"] - plot["v(ifn)"], start)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--raw", default="twotone.raw")
-    parser.add_argument("--off", type=float, default=400e-9)
-    parser.add_argument("--on", type=float, default=800e-9)
+    parser.add_argument("--off", type=float, default=OFF)
+    parser.add_argument("--on", type=float, default=NORMAL)
     args = parser.parse_args()
 
     plot = run_plot(args.raw)
-    time = plot["time"]
-    differential = plot["v(ifp)"] - plot["v(ifn)"]
-
-    off = imd3_dbc(resample(time, differential, args.off, PERIOD),
-                   PERIOD, IF_LOW, IF_HIGH)
-    on = imd3_dbc(resample(time, differential, args.on, PERIOD),
-                  PERIOD, IF_LOW, IF_HIGH)
+    off = imd3_levels(window_phasors(plot, args.off))
+    on = imd3_levels(window_phasors(plot, args.on))
     low, high, worst = suppression_db(off, on)
     gain = db(min(on["tone_low"], on["tone_high"])
               / source_amplitude(SOURCE_DBM))

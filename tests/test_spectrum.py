@@ -3,14 +3,24 @@
 # ----------------------------------------------------------------------------
 
 import json
+import os
 import pathlib
+import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from paua.rawfile import RawFileError, read_raw, write_raw
 from paua.spectrum import (MeasurementError, hann_phasors, imd3_dbc, phasors,
-                           resample, suppression_db, tone_amplitudes)
+                           resample, source_amplitude, suppression_db,
+                           tone_amplitudes)
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import twotone_post                                      # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -172,3 +182,106 @@ def test_hann_gives_peak_amplitude_and_phase():
 def test_hann_odd_bin_fails():
     with pytest.raises(MeasurementError):
         hann_phasors(np.zeros(4096), 200e-9, [5e6])
+
+
+# ----------------------------------------------------------------------------
+# two-tone case on settled Hann windows
+# ----------------------------------------------------------------------------
+
+# Unequal tones, so that a product read against the wrong tone misses, and
+# products 12 dB apart, so that swapped products miss too.
+HANN_TONES = ((15e6, 0.110, 0.3), (25e6, 0.090, -1.1))
+HANN_PRODUCTS = ((5e6, -82.0, 0.7), (35e6, -70.0, 2.0))
+
+
+def uneven_time(stop, points, seed=11):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate([[0.0], np.cumsum(rng.uniform(0.3, 1.0, points))])
+    return time * stop / time[-1]
+
+
+def hann_two_tone(time, products=HANN_PRODUCTS, drift=2e-4):
+    """Two IF tones drifting slowly, their products, an LO spur and an offset."""
+    drifting = 1 + drift * time / 400e-9
+    signal = 3e-3 + 0.004 * np.cos(2 * np.pi * 885e6 * time)
+    for frequency, amplitude, phase in HANN_TONES:
+        signal = signal + amplitude * drifting * np.cos(
+            2 * np.pi * frequency * time + phase)
+    for (frequency, level, phase), (_, tone, _) in zip(products, HANN_TONES):
+        amplitude = tone * 10 ** (level / 20)
+        signal = signal + amplitude * np.cos(2 * np.pi * frequency * time + phase)
+    return signal
+
+
+@pytest.mark.parametrize("order", [(15e6, 25e6), (25e6, 15e6)])
+def test_hann_imd3_known_levels(order):
+    time = uneven_time(1500e-9, 60000)
+    values = twotone_post.imd3_phasors(time, hann_two_tone(time),
+                                       twotone_post.NORMAL, *order)
+    result = twotone_post.imd3_levels(values)
+    assert result["tone_low"] == pytest.approx(0.110, rel=2e-3)
+    assert result["tone_high"] == pytest.approx(0.090, rel=2e-3)
+    assert result["imd3_low_dbc"] == pytest.approx(-82.0, abs=0.05)
+    assert result["imd3_high_dbc"] == pytest.approx(-70.0, abs=0.05)
+    assert np.angle(values[:2]) == pytest.approx([0.3, -1.1], abs=2e-3)
+    assert np.angle(values[2:]) == pytest.approx([0.7, 2.0], abs=0.01)
+
+
+def test_hann_imd3_catches_a_swap_or_a_factor_of_two():
+    time = uneven_time(1500e-9, 60000)
+    swapped = ((5e6, -70.0, 0.7), (35e6, -82.0, 2.0))
+    result = twotone_post.imd3_levels(twotone_post.imd3_phasors(
+        time, hann_two_tone(time, swapped), twotone_post.OFF))
+    assert abs(result["imd3_low_dbc"] + 82.0) > 10
+    doubled = ((5e6, -82.0 + 6.02, 0.7), (35e6, -70.0, 2.0))
+    result = twotone_post.imd3_levels(twotone_post.imd3_phasors(
+        time, hann_two_tone(time, doubled), twotone_post.OFF))
+    assert abs(result["imd3_low_dbc"] + 82.0) > 5.9
+
+
+def write_two_tone_run(folder, stop=1500e-9):
+    """A two-tone raw file whose products fall 14 and 18 dB at 841.5 ns."""
+    time = uneven_time(stop, int(40000 * stop / 1000e-9))
+    off = hann_two_tone(time, ((5e6, -62.0, 0.7), (35e6, -66.0, 2.0)), 0)
+    on = hann_two_tone(time, ((5e6, -76.0, 0.7), (35e6, -84.0, 2.0)), 0)
+    change = 0.5 + 0.5 * np.tanh((time - 841.5e-9) / 5e-9)
+    differential = off + change * (on - off)
+    write_raw(folder / "twotone.raw", "two tones", ["time", "v(ifp)", "v(ifn)"],
+              [time, 0.9 + differential / 2, 0.9 - differential / 2])
+
+
+def run_post(folder):
+    done = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "twotone_post.py")], cwd=ROOT,
+        capture_output=True, text=True,
+        env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    return done, {name: float(value) for name, value in
+                  re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+def test_two_tone_post_known_suppression(tmp_path):
+    write_two_tone_run(tmp_path)
+    done, figures = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    expect = {"imd3_off_low_dbc": -62.0, "imd3_off_high_dbc": -66.0,
+              "imd3_on_low_dbc": -76.0, "imd3_on_high_dbc": -84.0,
+              "imd3_supp_low_db": 14.0, "imd3_supp_high_db": 18.0,
+              "imd3_supp_db": 14.0,
+              "gain_db": 20 * np.log10(0.090 / source_amplitude(-25.0))}
+    assert set(figures) == set(expect)
+    for name, value in expect.items():
+        assert figures[name] == pytest.approx(value, abs=0.02), name
+
+
+def test_two_tone_post_short_run_fails(tmp_path):
+    write_two_tone_run(tmp_path, stop=1300e-9)
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "outside the run" in done.stderr
+    assert not figures
+
+
+def test_hann_window_past_the_run_fails():
+    time = uneven_time(1300e-9, 40000)
+    with pytest.raises(MeasurementError):
+        twotone_post.imd3_phasors(time, hann_two_tone(time), twotone_post.NORMAL)

@@ -40,7 +40,7 @@ def main():
     ax.axhline(10, color="k", lw=0.8, ls="--")
     ax.set_xlabel("input level per tone (dBm)")
     ax.set_ylabel("IMD3 suppression (dB)")
-    ax.set_title(f"Model at tt_1v80_27C, parameters of {args.run}", fontsize=8)
+    ax.set_title(f"Model from block runs at tt_1v80_27C ({args.run})", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(lw=0.3)
     fig.tight_layout()

@@ -13,19 +13,24 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                      # noqa: E402
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import twotone_post                                 # noqa: E402
 from paua.rawfile import read_raw                   # noqa: E402
 from paua.spectrum import resample                  # noqa: E402
 
-PERIOD = 200e-9
-
 
 def spectrum(time, signal, start):
-    window = resample(time, signal, start, PERIOD)
-    amplitude = 2 * np.abs(np.fft.rfft(window)) / window.size
-    frequency = np.arange(amplitude.size) / PERIOD
-    return frequency, 20 * np.log10(np.maximum(amplitude, 1e-12))
+    """Hann-windowed spectrum of one settled window, lines on even bins."""
+    period = twotone_post.WINDOW
+    samples = resample(time, signal, start, period, points=16384)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(samples.size) / samples.size)
+    amplitude = 4 * np.abs(np.fft.rfft(samples * window)) / samples.size
+    frequency = np.arange(amplitude.size) / period
+    lines = np.arange(amplitude.size) % 2 == 0
+    return frequency[lines], 20 * np.log10(np.maximum(amplitude[lines], 1e-12))
 
 
 def main():
@@ -37,7 +42,8 @@ def main():
     differential = plot["v(ifp)"] - plot["v(ifn)"]
 
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for start, label, width in ((400e-9, "injection off", 6), (800e-9, "injection on", 3)):
+    for start, label, width in ((twotone_post.OFF, "injection off", 6),
+                                (twotone_post.NORMAL, "injection on", 3)):
         frequency, level = spectrum(plot["time"], differential, start)
         keep = (frequency > 0) & (frequency <= 40e6)
         axis.bar(frequency[keep] / 1e6, level[keep] + 140, width=width * 0.3,
