@@ -5,9 +5,22 @@
 BUILD   := build
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout extract test trim floor rules balance model-sweep flow clean
+.PHONY: all rtl layout extract venv twotone test signoff trim floor rules balance model-sweep flow clean
 
-all: rtl layout extract
+all: venv rtl layout extract
+
+# project environment from requirements.txt, first on PATH for every target,
+# because signoff runs post scripts with the first python3 it finds
+VENV := $(BUILD)/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(BUILD)/tcr_cosim.vvp
 
@@ -37,29 +50,43 @@ clean:
 	rm -rf $(BUILD)
 
 # gain-code search at typical, rewrites benches/lib/gain_code.inc
-trim: rtl
+trim: venv all
 	python3 tools/trim.py
 
 # two-tone case at half the step and a tenth of the tolerance
-floor: rtl
-	python3 tools/floor.py
+floor: venv all
+	python3 tools/floor.py --record doc/floor.txt
 
-# balance at typical process at -20 and 85 C and at ff, -20 C, outside CI
-balance: all
-	signoff sim signoff/paua.toml model --corner tt_1v80_27C,ff_2v00_85C --at temp=-20,85 -j 4
+# whole-mixer balance deck at the CI corners and both cold crossings,
+# outside CI (the model bench prints the same table from its block runs)
+balance: venv all
+	signoff sim tools/balance.toml balance --corner tt_1v80_27C,ss_1v60_m20C,ss_1v60_85C,ff_2v00_85C --out build/balance/corners -j 4
+	signoff sim tools/balance.toml balance --corner tt_1v80_27C,ff_2v00_85C --at temp=-20 --out build/balance/crossings -j 2
 
 # LU.b and wide-metal spacing on the drawn core
-rules:
+rules: venv
 	python3 tools/rulecheck.py $(BUILD)/layout/mix_core.gds
 
 # model against the transistor two-tone over the input level, outside CI
-model-sweep: rtl layout
+model-sweep: venv all
 	python3 tools/model_sweep.py --record doc/model_sweep.txt
 
 # stock OpenROAD flow of tcr, routed in build/flow
-flow:
+flow: venv
 	python3 benches/flow.py
 
+# two-tone case at typical
+twotone: venv all
+	signoff sim tools/trim.toml twotone --corner tt_1v80_27C
+
 # project tests
-test: rtl layout
+test: venv rtl layout
 	python3 -m pytest -q tests
+
+# sign-off, whole, on every configuration; the last line of each is its verdict
+signoff: venv all
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status

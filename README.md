@@ -76,13 +76,19 @@ lists every open item and why.
 ## 2 Use
 
 The two-tone case at typical prints IMD3 with injection off and on and the
-suppression (about five minutes on one core):
+suppression (about eight minutes on one core):
 
-    make && signoff sim signoff/paua.toml twotone --corner tt_1v80_27C
+    make twotone
 
 The project tests run with:
 
     make test
+
+Both targets build what they need and create the project's Python
+environment in build/venv from requirements.txt on first use, with
+`python3 -m venv` and pip. Every make target puts that environment first on
+PATH, because signoff runs the benches' post scripts with the first python3
+it finds. `make signoff` runs the whole sign-off, as CI does.
 
 ## 3 Sign-off
 
