@@ -661,8 +661,9 @@ trapezoidal integration of 4.3 the model predicts 11.81 dB and the chain
 achieves 13.13 dB, 1.32 dB apart (signoff sim of the model bench, 24 Dec),
 so model_error is met. The model bench then takes 470 s at tt_1v80_27C.
 
-The two-tone case keeps its 200 ns windows and its timing, so its figures
-carry the same leakage, about 1 dB on the injection-on products.
+The two-tone case kept its 200 ns windows at first, so its figures carried
+the same leakage, about 1 dB on the injection-on products. It moved to the
+same settled windows later (4.6).
 
 4.2 Reset test sees only SDO unknown
 ------------------------------------
@@ -735,4 +736,97 @@ the delivered injection from the chain run that it is compared with, so
 model_error measures how well the injection adds to the core's own IMD3,
 and a static slip moves both sides together. Only a slip that breaks that
 superposition, through settling or lines other than 10 MHz at VGRF, can
-move it. The fault stands in signoff/pending.
+move it. The fault stood in signoff/pending until the model was rebuilt on
+runs of single blocks (4.5). A slip in the top level's joins then moves the
+transistors and not the model.
+
+4.5 Model from block runs
+-------------------------
+
+The model of 4.1 took the core's need and the delivered injection from the
+balance deck, a run of the whole signal chain, and was compared with the
+same run. It now takes every parameter from a run of one block in its real
+load, each with bias_cgm, and is compared with the two-tone case of
+paua_mixer run inside the same bench at typical. No block run joins the
+detector, the amplifier and the core. The table below lists the runs
+(benches/model).
+
+=============  =====================================================  =====================================
+Block run      Content                                                Gives
+=============  =====================================================  =====================================
+amplifier      inj_amp at the trimmed code, DET behind the            path gain at 10 MHz, VGRF DC
+               detector's rsil, mix_core's gate network as load
+input          RF source and balun, mix_core and det_sq on the        pin and RF gate phasors per volt of
+               pins, VGRF held at the amplifier's DC, AC               source at 900 and 910 MHz
+core           mix_core with the LO source, if_buf and the IF         tone gain, effective a3 and the
+               loads, pins driven at the input run's phasors,         injection's effect a2 for each
+               VGRF held, 2 mV of known injection in a second         product, effective gm1 and gm3, drain
+               window                                                 margin and triode share
+detector       det_sq with the pins driven at the input run's         conversion of the 10 MHz beat per
+               phasors, DET loaded by inj_amp                         source tone squared
+buffer         if_buf at the core run's output level                  b3 of each product
+noise          core, buffer and IF loads, LO gates held in their      IF noise density in both states
+               two states, .noise at 15 MHz
+=============  =====================================================  =====================================
+
+The core and detector run at -25 dBm at every corner and also at -35 and
+-15 dBm at typical, and the model takes each effective coefficient on a
+line in the tone power through those levels. At the other corners the law
+is flat. The pins of the core and detector runs sit 0.9 % below the input
+run's phasors, behind their 1 ohm bench resistors, so the tones are
+referred to the pins each run measured and a3 to the gates it measured.
+
+At tt_1v80_27C (signoff sim of the model bench, 24 Dec) the model predicts
+11.71 dB and the transistors give 13.05 dB, so model_error is 1.34 dB, met
+on the first attempt. The bench printed these figures beside each other.
+
+==========================  ===================  ===================
+Figure, 5 MHz product        model (block runs)   transistors
+==========================  ===================  ===================
+IMD3 with injection off      -66.08 dBc           -64.99 dBc
+delivered over needed        1.091 at 13.4 deg    0.997 at 12.8 deg
+suppression                  11.71 dB             13.05 dB
+==========================  ===================  ===================
+
+The difference lies in the need. The core run's IMD3 with injection off is
+1.1 dB below the whole mixer's, so the model's need is 9 % smaller and its
+ratio 9 % larger. Two parts of it were measured. In injection-off the whole
+mixer still carries 13.3 uV of 10 MHz at VGRF, against 0.01 uV in the core
+run where a bench source holds VGRF, which is about 3 % of the product
+(0.25 dB). The whole mixer's RF gates carry 0.42 uV at 890 MHz from the
+nonlinear load on the pins, about -91 dBc, which is negligible. The rest,
+about 0.8 dB, was not located. The path (0.1218 at -179.8 degrees) agrees
+with the figure that the model of 4.1 read from the balance deck within
+0.1 %, and the detector (2.93 /V per source tone squared at 169.4 degrees)
+is 3 % below its 3.02 /V at 169.8 degrees.
+
+The block runs' bias nets lie within 0.02 mV (VREF), 0.82 mV (VGLO) and
+0.00 mV (VGRF) of the whole mixer's. The bench took 16.6 CPU-minutes and
+7.8 minutes of wall time at typical, with three runs at once.
+
+With the gain pins G2 and G3 exchanged at paua_mixer (the planted fault
+gain_pins_exchanged) the trimmed code 5 reads as code 9 in the whole mixer.
+The transistors' ratio rose from 0.997 to 1.384 (39 %) and their
+suppression fell to 6.28 dB, while the model, whose amplifier run drives
+inj_amp's own pins, stayed at 11.71 dB, so model_error reads 5.43 dB and
+fails (signoff sim of the model bench on a patched copy, 24 Dec).
+
+The effective gm3 of the RF device is read from its current at 890 MHz,
+beside a 0.40 mA line at the LO frequency. A plain Hann window let the LO
+line's slow settle leak about 5 nA into 890 MHz, a 3 % error at -25 dBm and
+ten times the figure at -35 dBm, so that line is taken by a least-squares
+fit that gives the LO line a quadratic envelope.
+
+4.6 Two-tone case on settled windows
+------------------------------------
+
+The two-tone case now reads IMD3 over 400 ns Hann windows, off from 400 ns
+and normal from 1100 ns, with the register's normal load at 841.5 ns, as
+the balance deck does. At tt_1v80_27C (signoff sim, 24 Dec) it gives
+13.05 dB of suppression, against 13.68 dB over the plain 200 ns windows of
+the CI run of commit e392b6c. Moving either window by 50 ns changes the
+figure by at most 0.13 dB, and plain 200 ns windows on the same raw file
+give 13.3 to 13.4 dB. The run is 1500 ns long instead of 1000 ns and takes
+about 510 s of CPU at typical instead of 274 s, for 97 954 time points
+instead of 65 329.
+

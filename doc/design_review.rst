@@ -249,3 +249,113 @@ row stands in signoff/pending with its best figure.
        noise bench that holds the LO gates at their two states.
      - CI run of commit 1f3d681: signoff printed no fallback note for any
        bench; nf_dsb at every corner (stretch).
+
+4. Findings of the review of the drawn core and the model
+=========================================================
+
+The design as it stood after the core was drawn and the model, register
+bench and flow landed was reviewed with diagnostic runs of the balance deck
+at one corner each. The table keeps each finding with the run that covers
+it. The model's figures are from the model bench at tt_1v80_27C (signoff
+sim, 24 Dec) unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The model took a2, a3, the detector's conversion and the path gain
+       from the balance deck's run and was compared with the same run, so
+       no circuit slip moved model_error (design notes 4.4).
+     - high
+     - Every parameter comes from a run of one block in its real load
+       (input network, core, detector, amplifier, buffer, core noise), each
+       with bias_cgm. The parameter file names the block run of every value
+       and the model refuses one that names another run. The transistor
+       figure is the two-tone case of paua_mixer, run inside the model bench
+       at typical.
+     - model_error at tt_1v80_27C (1.34 dB), the planted fault
+       gain_pins_exchanged (model_error 5.43 dB with the fault), and the
+       refusal tests of tests/test_model.py.
+   * - R22
+     - The cells sit in common centroid by output only, so a linear
+       gradient appears as LO leakage and a 10 MHz imbalance.
+     - medium
+     - Each RF and LO device split in two halves in the mirrored order
+       pa pb nb na na nb pb pa.
+     - Not yet covered: the core is not redrawn.
+   * - R23
+     - The core's need spreads thirteen times over the corners and a 10 MHz
+       common-mode term at the outputs turns it at the slow corners.
+     - high
+     - A fourth tracking attempt that holds the RF devices' density and
+       the outputs' common mode at 10 MHz.
+     - Not yet covered: imd3_supp and both crossing rows stand in
+       signoff/pending.
+   * - R24
+     - The model's level law was assumed, flat at 11.8 dB from -35 to
+       -15 dBm, while the transistors gave 7.6 to 13.7 dB.
+     - medium
+     - The core and detector block runs at -35, -25 and -15 dBm at
+       typical; the model takes each effective coefficient on a line in
+       the tone power through them, which is exact for a fifth-order term.
+     - make model-sweep against the model (doc/model_sweep.txt,
+       doc/model_level.png) and the level-law tests of tests/test_model.py.
+   * - R25
+     - The crossing rows were judged without their balance runs.
+     - medium
+     - The balance deck runs at the four CI corners and both cold crossings
+       as a make target.
+     - make balance. It has not been run on the present design, whose
+       crossing rows stand in signoff/pending.
+   * - R26
+     - A flat detector cannot meet the magnitude budget even with the
+       density held, because a saturated RF device spreads its a3/a2 0.73
+       to 1.35 times over the corners.
+     - high
+     - The detector's conversion must follow the need; the flat option is
+       dropped.
+     - The ratio of delivered to needed injection that the model bench
+       prints from its block runs at every corner (balance_ratio,
+       balance_phase, balance_pred) and make balance at the crossings. The
+       fix is not built yet.
+   * - R27
+     - A held RF density costs about 2 dB of gain at ss_1v60_85C and moves
+       the bleeds' share unless they follow the same reference.
+     - high
+     - Gain and current budgeted before the density is chosen; bleeds from
+       the same reference.
+     - mix_gain, gain, the paua_core gain row and idd, all met with today's
+       constant-gm bias. The fix is not built yet.
+   * - R28
+     - A block run with bench bias sources can miss its corner's operating
+       point, and the need moves about 1 % per mV of RF gate bias.
+     - medium
+     - Every block run instantiates bias_cgm, VGRF is held at the amplifier
+       run's DC, and the block runs' bias nets are printed beside the whole
+       mixer's.
+     - model.bias_vref_worst_mv, bias_vglo_worst_mv and bias_vgrf_worst_mv
+       at typical: 0.02, 0.82 and 0.00 mV.
+   * - R29
+     - At 13 dB of suppression a 3 % error in the ratio moves the figure by
+       about 1 dB, and the products at -35 dBm are a few uV.
+     - medium
+     - The bench prints the ratio and angle of model and transistors beside
+       each suppression; the -25 dBm comparison and the -35 dBm runs are
+       repeated at half the step and a tenth of the tolerances; the planted
+       slip moves the delivered injection by 20 % or more.
+     - model.ratio_low and chain_ratio_low (1.091 at 13.4 degrees and
+       0.997 at 12.8 degrees), make floor (doc/floor.txt), and the fault
+       gain_pins_exchanged, which moves the transistors' ratio to 1.384.
+   * - R30
+     - The CPU budget left out the model and ran the balance deck beside
+       it.
+     - medium
+     - The balance deck left CI (make balance); the -35 and -15 dBm block
+       runs are made at typical only.
+     - The CPU time that CI reports (README section 1).
