@@ -12,8 +12,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from paua.rawfile import run_plot                                 # noqa: E402
-from paua.spectrum import (MeasurementError, db,                 # noqa: E402
-                           settled_phasors, source_amplitude, suppression_db)
+from paua.spectrum import (db, imd3_levels, settled_phasors,     # noqa: E402
+                           source_amplitude, suppression_db)
 
 # Hann windows of two tone-grid periods, so that every line sits on an even
 # bin and the tones' slow drift stays out of the product bins
@@ -34,16 +34,6 @@ def imd3_phasors(time, signal, start, f1=IF_LOW, f2=IF_HIGH):
     low, high = sorted((f1, f2))
     return settled_phasors(time, signal, start,
                            (low, high, 2 * low - high, 2 * high - low), WINDOW)
-
-
-def imd3_levels(values):
-    """IMD3 of each product against its neighbouring tone, in dBc."""
-    tone_low, tone_high, product_low, product_high = np.abs(values)
-    if min(tone_low, tone_high) <= 0:
-        raise MeasurementError("a wanted tone is absent")
-    return {"tone_low": tone_low, "tone_high": tone_high,
-            "imd3_low_dbc": db(product_low / tone_low),
-            "imd3_high_dbc": db(product_high / tone_high)}
 
 
 def window_phasors(plot, start):

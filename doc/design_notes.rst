@@ -817,6 +817,33 @@ line's slow settle leak about 5 nA into 890 MHz, a 3 % error at -25 dBm and
 ten times the figure at -35 dBm, so that line is taken by a least-squares
 fit that gives the LO line a quadratic envelope.
 
+The level law was compared with the transistors by make model-sweep (the
+two-tone case of the whole mixer at five levels on settled windows, 24 Dec,
+doc/model_sweep.txt, plotted in doc/model_level.png), against the model
+whose parameters the model bench exported at tt_1v80_27C. The model follows
+within 2 dB from -25 to -15 dBm and misses below.
+
+=======  ===========  =======  ===========  =====================
+dBm      transistors  model    difference   IMD3 off, whole mixer
+=======  ===========  =======  ===========  =====================
+-35      16.24 dB     11.32    -4.92 dB     -82.90 dBc
+-30      13.87 dB     11.43    -2.44 dB     -74.76 dBc
+-25      13.05 dB     11.71    -1.34 dB     -64.99 dBc
+-20      12.30 dB     11.92    -0.38 dB     -54.86 dBc
+-15       7.96 dB      9.95    +1.99 dB     -43.21 dBc
+=======  ===========  =======  ===========  =====================
+
+The misses at -35 and -30 dBm were not located. Two things change as the
+level falls. The whole mixer's IMD3 with injection off lies above the core
+run's by 2.9 dB at -35 dBm (-82.90 against -85.78 dBc), 1.1 dB at -25 dBm
+and 0.8 dB at -15 dBm, so it does not grow as the cube of the tone. And the
+transistors' ratio of delivered to needed injection turns toward zero
+degrees (0.915 at 7.7 degrees at -35 dBm, 0.997 at 12.8 degrees at
+-25 dBm, 5 MHz product), while the model's keeps 13 to 15 degrees. At
+-35 dBm the products are 2.7 uV with injection off and 0.4 uV with it on,
+where make floor decides whether the transistors' figure holds. At -15 dBm
+both fall, the transistors to a ratio of 0.693 and the model to 0.844.
+
 4.6 Two-tone case on settled windows
 ------------------------------------
 

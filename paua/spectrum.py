@@ -37,6 +37,20 @@ def db(ratio):
     return 20 * np.log10(ratio)
 
 
+def imd3_levels(values):
+    """IMD3 of each product against its neighbouring tone, in dBc.
+
+    The values are the lower tone, the upper tone, 2 low - high and
+    2 high - low, as amplitudes or phasors.
+    """
+    tone_low, tone_high, product_low, product_high = np.abs(values)
+    if min(tone_low, tone_high) <= 0:
+        raise MeasurementError("a wanted tone is absent")
+    return {"tone_low": tone_low, "tone_high": tone_high,
+            "imd3_low_dbc": db(product_low / tone_low),
+            "imd3_high_dbc": db(product_high / tone_high)}
+
+
 def imd3_dbc(samples, period, f1, f2):
     """IMD3 products relative to their neighbouring tones, in dBc.
 
@@ -44,13 +58,8 @@ def imd3_dbc(samples, period, f1, f2):
     2 f2 - f1 against f2, whichever order the tones are given in.
     """
     low, high = sorted((f1, f2))
-    tone_low, tone_high, product_low, product_high = tone_amplitudes(
-        samples, period, [low, high, 2 * low - high, 2 * high - low])
-    if min(tone_low, tone_high) <= 0:
-        raise MeasurementError("a wanted tone is absent")
-    return {"tone_low": tone_low, "tone_high": tone_high,
-            "imd3_low_dbc": db(product_low / tone_low),
-            "imd3_high_dbc": db(product_high / tone_high)}
+    return imd3_levels(tone_amplitudes(
+        samples, period, [low, high, 2 * low - high, 2 * high - low]))
 
 
 def suppression_db(off, on):

@@ -179,6 +179,15 @@ def test_single_level_gives_a_flat_law():
 # Parameter file
 # ----------------------------------------------------------------------------
 
+def edited(tmp_path, edit):
+    """The typical parameter file, changed by edit and written to tmp_path."""
+    raw = json.loads((CASES / "params_tt.json").read_text())
+    edit(raw)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(raw))
+    return path
+
+
 def test_typical_parameters_load():
     params = model.load_params(CASES / "params_tt.json")
     assert math.isfinite(model.suppression_db(params, -25.0))
@@ -186,10 +195,7 @@ def test_typical_parameters_load():
 
 
 def test_missing_parameter_is_named(tmp_path):
-    raw = json.loads((CASES / "params_tt.json").read_text())
-    del raw["path_gain"]
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(raw))
+    path = edited(tmp_path, lambda raw: raw.pop("path_gain"))
     with pytest.raises(ValueError, match="path_gain"):
         model.load_params(path)
 
@@ -198,32 +204,25 @@ def test_missing_parameter_is_named(tmp_path):
     ("a3_low", "0.6"), ("det_conv", [1.0]), ("gate_gain_low", None),
     ("noise_gain", float("nan")), ("tone_gain_low", [[1.0, 0.0]])])
 def test_garbled_parameter_is_named(tmp_path, name, value):
-    raw = json.loads((CASES / "params_tt.json").read_text())
-    raw[name] = value
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(raw))
+    path = edited(tmp_path, lambda raw: raw.update({name: value}))
     with pytest.raises(ValueError, match=name):
         model.load_params(path)
 
 
 @pytest.mark.parametrize("source", ["paua_mixer", "chain", None])
 def test_parameter_without_a_block_run_is_refused(tmp_path, source):
-    raw = json.loads((CASES / "params_tt.json").read_text())
-    if source is None:
-        del raw["sources"]["a3_low"]
-    else:
-        raw["sources"]["a3_low"] = source
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(raw))
+    def edit(raw):
+        if source is None:
+            del raw["sources"]["a3_low"]
+        else:
+            raw["sources"]["a3_low"] = source
+    path = edited(tmp_path, edit)
     with pytest.raises(ValueError, match="a3_low"):
         model.load_params(path)
 
 
 def test_file_without_sources_is_refused(tmp_path):
-    raw = json.loads((CASES / "params_tt.json").read_text())
-    del raw["sources"]
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(raw))
+    path = edited(tmp_path, lambda raw: raw.pop("sources"))
     with pytest.raises(ValueError, match="sources"):
         model.load_params(path)
 
