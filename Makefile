@@ -80,7 +80,7 @@ twotone: venv all
 	signoff sim tools/trim.toml twotone --corner tt_1v80_27C
 
 # project tests
-test: venv rtl layout
+test: all
 	python3 -m pytest -q tests
 
 # sign-off, whole, on every configuration; the last line of each is its verdict

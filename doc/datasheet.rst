@@ -145,18 +145,18 @@ goes.
 4. Results
 ==========
 
-The figures below come from the CI run of commit e392b6c on 24 Dec 2026
+The figures below come from the CI run of commit 2b13f4c on 24 Dec 2026
 (signoff run signoff/paua.toml on a clean clone). The circuit is that of
-the CI runs of commits 1f3d681 and 81eca97. In e392b6c the two-tone and
-balance decks integrate by the trapezoidal rule and the two-tone case drives
-the register's output cells at the serial load's times (doc/design_notes.rst
-4.3), which moved the two-tone figures by up to 0.3 dB. Every figure is a
-simulation of mix_core drawn by layout/mix_core.tcl and extracted for
+the CI runs of commits 1f3d681 and e392b6c. Since e392b6c the two-tone case
+reads IMD3 over settled 400 ns Hann windows (doc/design_notes.rst 4.6),
+which moved its suppression at typical from 13.68 to 13.05 dB. Every figure
+is a simulation of mix_core drawn by layout/mix_core.tcl and extracted for
 capacitance, with parallel fingers merged, and of the other blocks as
 schematics. signoff labels such a figure "schematic", because not every
 block is drawn. The two columns at -20 C are the project's crossing rows,
 each with the code trimmed at typical (code 5). lo_leak gives the range of
-its 10 fixed-seed mismatch samples at each corner.
+its 10 fixed-seed mismatch samples at each corner. The rows model_error,
+model_sweep and balance_* are the model's.
 
 .. include:: results_paua.rst
 
@@ -168,27 +168,20 @@ specification's 8 dB of suppression.
 .. image:: corners.png
 
 The drawn core was also signed off alone (signoff run
-signoff/paua_core.toml in the same run, e392b6c): zero DRC errors, an LVS
+signoff/paua_core.toml in the same run, 2b13f4c): zero DRC errors, an LVS
 match, and a single-tone gain from 7.40 dB (ss_1v60_85C) to 11.15 dB
-(ff_2v00_85C). It
-covers 44,499 um2 and its wiring adds 1,860 fF (build of the CI run of commit
-81eca97; the layout script has not changed since).
+(ff_2v00_85C). It covers 44,499 um2 and its wiring adds 1,860 fF (build of
+the CI run of commit 81eca97; the layout script has not changed since).
 
-The model bench of the same run, whose chain run is the balance deck, gives
-the injection that the core needs and the injection that is delivered, on
-each IMD3 product. At typical the ratio of delivered to needed injection is
-1.007 and turns by up to 14.8 degrees, which predicts 11.8 dB. At the slow
-corners the delivered injection is 0.28 to 0.33 of the need and turns by
-43 to 50 degrees, so the trimmed code leaves 1.7 to 2.2 dB. The tables of
-the three tracking attempts are in doc/design_notes.rst 3.8.
-
-The error-and-noise model (paua/model.py) takes the RF cell's need with the
-LO switching, the detector's conversion, the path's gain and phase at
-10 MHz, the buffer's third-order term and the noise bench's terms from the
-model bench's own block runs at each corner. At -25 dBm it takes the need
-and the delivered injection from the chain run, so model_error measures how
-well the injection adds to the core's own IMD3 (doc/design_notes.rst 4.1
-and 4.4). Its figures in the CI run of commit e392b6c are given below.
+The error-and-noise model (paua/model.py) takes every parameter from a run
+of one block in its real load, each with bias_cgm: the input network, the
+core with the LO switching and a known injection at VGRF, the detector
+loaded by the amplifier's input, the amplifier in the core's gate network,
+the buffer, and the core's noise in both LO states (doc/design_notes.rst
+4.5). The parameter file names the block run of every value. At typical the
+model bench also runs the two-tone case of the whole mixer, which the model
+is compared with. The table below gives its figures in the CI run of commit
+2b13f4c.
 
 .. list-table::
    :header-rows: 1
@@ -197,36 +190,48 @@ and 4.4). Its figures in the CI run of commit e392b6c are given below.
      - Value
      - Limit
      - Source
-   * - Model suppression at -25 dBm, tt_1v80_27C
-     - 11.81 dB
-     - 
+   * - Suppression at -25 dBm, tt_1v80_27C
+     - 11.71 dB
+     -
      - model
-   * - Chain run's suppression at -25 dBm, tt_1v80_27C
-     - 13.13 dB
-     - 
+   * - Suppression at -25 dBm, tt_1v80_27C
+     - 13.05 dB
+     -
      - extracted core, other blocks schematic
    * - model_error
-     - 1.32 dB
+     - 1.34 dB
      - at most 2 dB
-     - model against the chain run
+     - model against transistors
+   * - Delivered over needed injection, 5 MHz product, tt_1v80_27C
+     - 1.091 at 13.4 deg (model), 0.997 at 12.8 deg (transistors)
+     -
+     - both
+   * - Predicted suppression at ss_1v60_m20C, ss_1v60_85C, ff_2v00_85C
+     - 1.55, 1.95, 5.84 dB (two-tone case 1.64, 2.07, 6.36 dB)
+     -
+     - model
    * - model_sweep, least from -35 to -15 dBm
-     - 1.67 to 11.81 dB over the corners
+     - 1.55 to 9.95 dB over the corners
      - at least 10 dB (stretch)
      - model
    * - Double-sideband noise figure, tt_1v80_27C
-     - 20.66 dB
-     - 
-     - model, from .noise terms
+     - 20.68 dB
+     -
+     - model, from .noise of the core block
+
+At the slow corners the delivered injection is 0.27 to 0.35 of the need and
+turns by 37 to 51 degrees, so the trimmed code leaves 1.6 to 2.1 dB. The
+tables of the three tracking attempts are in doc/design_notes.rst 3.8.
 
 The model's suppression against input level at typical is shown below with
 the transistor sweep of make model-sweep (24 Dec, doc/model_sweep.txt). It
 was generated by tools/plot_model_level.py from the parameters that the
 model bench exported at tt_1v80_27C in signoff sim on the same circuit
-(tests/cases/model/params_tt.json). The model stays near 11.8 dB, while the
-transistors give 13.7 dB at -25 dBm and fall to 7.6 dB at -35 dBm and
-8.1 dB at -15 dBm, up to 4.2 dB from the model. At -35 dBm the products with
-injection on lie at -95.7 and -91.7 dBc, near the floor of the two-tone
-deck.
+(tests/cases/model/params_tt.json), whose level law comes from the core and
+detector runs at -35, -25 and -15 dBm. The model follows the transistors
+within 2 dB from -25 to -15 dBm. At -30 dBm it is 2.44 dB low, and at
+-35 dBm the transistors' nominal point (16.24 dB) failed make floor, whose
+tight rerun gives 13.97 dB, 2.65 dB above the model (doc/floor.txt).
 
 .. image:: model_level.png
 
@@ -267,7 +272,8 @@ below gives.
 
 The IF spectra of the two-tone case at tt_1v80_27C, with injection off and
 on, are shown below. The plot was generated by tools/plot_twotone.py from
-the twotone raw file of the CI run of commit e392b6c (extracted core).
+the twotone raw file of the CI run of commit 2b13f4c (extracted core), over
+the settled windows of the post script.
 
 .. image:: twotone_tt.png
 
@@ -279,10 +285,8 @@ corners, at ff, -20 C with high-R resistors and at typical process at
 -20 C. Three attempts at tracking are recorded in doc/design_notes.rst 3.8,
 and the rows stand in signoff/pending with their best figures. The noise
 figure, an estimate from .noise, is 20.7 to 24.0 dB against the stretch
-limit of 14 dB. The model agrees with the chain run within 1.32 dB at
-typical and 0.03 to 0.96 dB at the other corners, but away from -25 dBm it
-misses the transistors by up to 4.2 dB (doc/model_sweep.txt). No circuit
-fault that moves a model figure from pass to fail has been found
-(doc/design_notes.rst 4.4). The two-tone case measures over one 200 ns
-period, whose leakage from the tones' slow drift is about 1 dB on the
-injection-on products (doc/design_notes.rst 4.1).
+limit of 14 dB. The model agrees with the transistors within 1.34 dB at
+-25 dBm at typical, but the core block's IMD3 with injection off lies 1.1 dB
+below the whole mixer's there, and below -25 dBm the model misses the
+transistors by up to 2.65 dB (doc/design_notes.rst 4.5). A figure of the
+whole mixer at -35 dBm needs the tight settings of make floor.

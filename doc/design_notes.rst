@@ -800,6 +800,12 @@ with the figure that the model of 4.1 read from the balance deck within
 0.1 %, and the detector (2.93 /V per source tone squared at 169.4 degrees)
 is 3 % below its 3.02 /V at 169.8 degrees.
 
+In the CI run of commit 2b13f4c the model bench gave the same figures at
+typical. At the other corners, where no transistor run is made inside the
+bench, the model predicts 1.55 dB (ss_1v60_m20C), 1.95 dB (ss_1v60_85C) and
+5.84 dB (ff_2v00_85C), and the two-tone rows of the same run read 1.64,
+2.07 and 6.36 dB.
+
 The block runs' bias nets lie within 0.02 mV (VREF), 0.82 mV (VGLO) and
 0.00 mV (VGRF) of the whole mixer's. The bench took 16.6 CPU-minutes and
 7.8 minutes of wall time at typical, with three runs at once.
@@ -840,9 +846,21 @@ and 0.8 dB at -15 dBm, so it does not grow as the cube of the tone. And the
 transistors' ratio of delivered to needed injection turns toward zero
 degrees (0.915 at 7.7 degrees at -35 dBm, 0.997 at 12.8 degrees at
 -25 dBm, 5 MHz product), while the model's keeps 13 to 15 degrees. At
--35 dBm the products are 2.7 uV with injection off and 0.4 uV with it on,
-where make floor decides whether the transistors' figure holds. At -15 dBm
-both fall, the transistors to a ratio of 0.693 and the model to 0.844.
+-35 dBm the products are 2.7 uV with injection off and 0.4 uV with it on.
+At -15 dBm both fall, the transistors to a ratio of 0.693 and the model to
+0.844.
+
+make floor (doc/floor.txt, 24 Dec) reran four runs at half the step and a
+tenth of the tolerances. The comparison at -25 dBm agrees within 0.36 dB on
+every product, and the core and detector runs at -35 dBm within 0.04 dB, so
+model_error and the model's level law stand on their floor. The two-tone
+case of the whole mixer at -35 dBm does not: its products moved by up to
+2.32 dB (IMD3 off -84.31 and -85.00 dBc, on -98.28 and -104.29 dBc in the
+tight run), so the transistors' -35 dBm point of make model-sweep does not
+count. The tight run gives 13.97 dB there, 2.65 dB above the model, and
+brings the whole mixer's IMD3 off within 1.5 dB of the core run's. A
+figure at -35 dBm on the whole mixer needs the tight settings, about four
+times the CPU of the nominal run.
 
 4.6 Two-tone case on settled windows
 ------------------------------------

@@ -36,8 +36,9 @@ is named as pending, and stands in signoff/pending.
      - tests/test_blocks.py runs the buffer alone at 40 mV per side per tone
        and compares its IMD3 with the core's alone at typical: -74.1 dBc
        against -54.2 dBc. The model bench takes the buffer's b3 from a
-       buffer-alone run at the chain's own IF level at every corner
-       (model.buffer_low_dbc and buffer_high_dbc), and model_error compares
+       buffer-alone run at the core run's output level at every corner
+       (model.model_buffer_low_dbc and model_buffer_high_dbc), and
+       model_error compares
        the model with the transistors at typical.
    * - R3
      - VGRF drives about 11 pF behind 70 ohm, phase margin near 40 degrees.
@@ -79,7 +80,7 @@ is named as pending, and stands in signoff/pending.
      - Lead zero of rppd and MIM in the amplifier's input network; locked
        corners reach 5.1 and 9.4 ohm/sq.
      - imd3_supp at every corner, and the path phase that the model bench
-       prints at each (model.path_deg).
+       prints at each (model.model_path_gain_deg).
    * - R8
      - FFT floor and tolerances unbudgeted; default reltol hides IMD3 near
        9 uV.
@@ -180,7 +181,7 @@ row stands in signoff/pending with its best figure.
      - Balance bench (needed against delivered injection); RF devices at a
        higher density with drain margin; strong-inversion detector with an
        rsil load; design notes 3.8 record three attempts.
-     - The model bench, whose chain run is benches/balance.sp, at the four
+     - The model bench's balance figures from its block runs at the four
        corners (stretch rows balance_*), the balance tables of design notes
        3.8 for the crossings, and the rows imd3_supp,
        imd3_supp_ff_cold_high_r and imd3_supp_tt_cold.

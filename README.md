@@ -24,10 +24,10 @@ injection-off, detector-monitor or bias-monitor mode.
 ## 1 Results
 
 The table below gives the worst corner of each row in the last run of
-.ci/run on a clean clone (commit e392b6c, 24 Dec 2026, 8 cores). The run
-took 1098 s and 119 CPU-minutes of user time, and ended SIGNOFF OPEN for
-paua (16 of 19 items passed, both planted faults caught) and SIGNOFF PASS
-for paua_core. Every row of paua runs with mix_core
+.ci/run on a clean clone (commit 2b13f4c, 24 Dec 2026, 8 cores, plain PATH
+and empty HOME). The run took 1787 s and 139 CPU-minutes of user time, and
+ended SIGNOFF OPEN for paua (16 of 19 items passed, all three planted
+faults caught) and SIGNOFF PASS for paua_core. Every row of paua runs with mix_core
 drawn and extracted for capacitance (parallel fingers merged) and the other
 blocks as schematics, which signoff labels "schematic". The gain row of
 paua_core (7.4 dB at ss_1v60_85C) is on the same extraction, with zero DRC
@@ -35,10 +35,10 @@ errors and an LVS match. Each corner's figure is in doc/datasheet.rst.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| imd3_supp_tt | at least 12 dB | 13.68 dB | tt_1v80_27C | met |
-| imd3_supp | at least 8 dB | 1.58 dB | ss_1v60_m20C | missed, pending |
-| imd3_supp_ff_cold_high_r | at least 8 dB | -3.17 dB | ff_2v00_85C at -20 C | missed, pending |
-| imd3_supp_tt_cold | at least 8 dB | 7.23 dB | tt_1v80_27C at -20 C | missed, pending |
+| imd3_supp_tt | at least 12 dB | 13.05 dB | tt_1v80_27C | met |
+| imd3_supp | at least 8 dB | 1.64 dB | ss_1v60_m20C | missed, pending |
+| imd3_supp_ff_cold_high_r | at least 8 dB | -3.37 dB | ff_2v00_85C at -20 C | missed, pending |
+| imd3_supp_tt_cold | at least 8 dB | 7.44 dB | tt_1v80_27C at -20 C | missed, pending |
 | mix_gain_tt | at least 6 dB | 10.13 dB | tt_1v80_27C | met |
 | mix_gain | at least 6 dB | 7.17 dB | ss_1v60_85C | met |
 | gain | at least 6 dB | 7.40 dB | ss_1v60_85C | met |
@@ -48,11 +48,11 @@ errors and an LVS match. Each corner's figure is in doc/datasheet.rst.
 | amp_pm | at least 60 deg | 64.16 deg | tt_1v80_27C | met |
 | startup | at most 5 us | 3.35 us | ss_1v60_m20C | met |
 | nf_dsb (stretch) | at most 14 dB | 24.03 dB | ss_1v60_85C | missed, estimate from .noise |
-| balance_ratio (stretch) | 0.72 to 1.28 | 0.280 | ss_1v60_m20C | missed |
-| balance_phase (stretch) | -8 to 8 deg | 49.92 deg | ss_1v60_m20C | missed |
-| balance_pred (stretch) | at least 8 dB | 1.68 dB | ss_1v60_m20C | missed |
-| model_error | at most 2 dB | 1.32 dB | tt_1v80_27C | met |
-| model_sweep (stretch) | at least 10 dB | 1.67 dB | ss_1v60_m20C | missed (11.81 dB at tt) |
+| balance_ratio (stretch) | 0.72 to 1.28 | 0.274 | ss_1v60_m20C | missed, model |
+| balance_phase (stretch) | -8 to 8 deg | 51.48 deg | ss_1v60_m20C | missed, model |
+| balance_pred (stretch) | at least 8 dB | 1.55 dB | ss_1v60_m20C | missed, model |
+| model_error | at most 2 dB | 1.34 dB | tt_1v80_27C | met |
+| model_sweep (stretch) | at least 10 dB | 1.55 dB | ss_1v60_m20C | missed, model (9.95 dB at tt) |
 | reg_bench | at most 0 | 0 failed checks of 128 | once | met |
 | reg_modes | at least 4 | 4 | once | met |
 | reg_reset | at most 0 | 0 | once | met |
@@ -63,15 +63,22 @@ errors and an LVS match. Each corner's figure is in doc/datasheet.rst.
 The drawn core covers 44,499 um2 and its wiring adds 1,860 fF
 (bounding box of the GDS and sum of the extracted capacitors, both from the
 build of the CI run of commit 81eca97; layout/mix_core.tcl has not changed
-since). The corner rows of
-suppression miss after three recorded attempts (doc/design_notes.rst 3.8):
-the core's need for injection rises about 2.5 times and turns by 40 to 50
-degrees at the slow corners, and the detector does not follow it. The
-model agrees with the transistors within 1.32 dB at -25 dBm, but make
-model-sweep found up to 4.2 dB between them from -35 to -15 dBm
-(doc/model_sweep.txt), and no circuit fault that moves a model figure from
-pass to fail has been found (doc/design_notes.rst 4.4). signoff/pending
-lists every open item and why.
+since). The two-tone case reads IMD3 over settled 400 ns Hann windows. The
+corner rows of suppression miss after three recorded attempts
+(doc/design_notes.rst 3.8): the core's need for injection rises about 2.5
+times and turns by 40 to 50 degrees at the slow corners, and the detector
+does not follow it.
+
+The error-and-noise model (paua/model.py) takes every parameter from runs
+of single blocks in their loads (benches/model), and the model bench
+compares it at typical with the two-tone case of the whole mixer. Its
+figures above are the model's. At -25 dBm it predicts 11.71 dB against the
+transistors' 13.05 dB. The planted slip gain_pins_exchanged (gain pins G2
+and G3 exchanged at the top level) moves the transistors and not the model,
+and fails model_error. Against make model-sweep the model follows within
+2 dB from -25 to -15 dBm and misses by 2.44 dB at -30 dBm and by 2.65 dB at
+-35 dBm, where only the tight rerun of make floor counts
+(doc/design_notes.rst 4.5). signoff/pending lists every open item and why.
 
 ## 2 Use
 
@@ -109,9 +116,9 @@ The table below lists where each part of the design is kept.
 | cells/ | one hand-written subcircuit a block, and the top level paua_mixer |
 | layout/ | Magic Tcl script that draws mix_core (make layout) |
 | rtl/ | test-control register (tcr.sv) and its d_cosim wrapper |
-| benches/ | ngspice decks of the rows, their post scripts and shared parts |
+| benches/ | ngspice decks of the rows, their post scripts and shared parts; benches/model holds the model's block runs |
 | paua/ | raw-file reader, spectrum measurement and the error-and-noise model |
-| tools/ | gain-code trim, floor run, model level sweep, finger merge of the extraction, own rule script, result tables and plots |
+| tools/ | gain-code trim, floor run, model level sweep, balance deck configuration, finger merge of the extraction, own rule script, result tables and plots |
 | tests/ | project tests, their inputs in tests/cases and planted faults |
 | doc/ | datasheet, design review table and design notes |
 | signoff/ | configurations of the whole mixer (paua) and of the drawn core (paua_core), their locked limits and the pending list |
