@@ -22,7 +22,7 @@ IF_LOW, IF_HIGH = 15e6, 25e6
 SOURCE_DBM = -25.0
 
 # window starts, injection off and normal
-OFF, NORMAL = 300e-9, 1000e-9
+OFF, NORMAL = 400e-9, 1100e-9
 
 
 # ----------------------------------------------------------------------------
