@@ -83,10 +83,17 @@ twotone: venv all
 test: all
 	python3 -m pytest -q tests
 
-# sign-off, whole, on every configuration; the last line of each is its verdict
+# sign-off, whole, on every configuration; the last line of each is its verdict.
+# paua gets ten run slots on eight cores, because signoff queues the
+# project's own crossing rows after every locked row, and with eight slots
+# their two-tone runs started only once most of the rest had finished.
 signoff: venv all
 	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	    case $$config in \
+	        *.limits.toml) continue ;; \
+	        signoff/paua.toml) jobs="-j 10" ;; \
+	        *) jobs="" ;; \
+	    esac; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run $$jobs $$config || status=1; \
 	done; exit $$status

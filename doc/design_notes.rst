@@ -875,3 +875,25 @@ give 13.3 to 13.4 dB. The run is 1500 ns long instead of 1000 ns and takes
 about 510 s of CPU at typical instead of 274 s, for 97 954 time points
 instead of 65 329.
 
+4.7 CI time
+-----------
+
+The first two CI runs of the model from block runs took 1787 s and 1847 s
+of wall time and 139 and 149 CPU-minutes (commits 2b13f4c and 7dce570, the
+same benches), against 30 minutes and 150 CPU-minutes. The run folders'
+times showed where the wall time went. signoff queues the rows in order,
+the locked rows first, so the two two-tone runs of the project's crossing
+rows started at 775 s, once most other runs had finished, and ran alone to
+1234 s while six cores stood idle. The faults then took 428 s, nearly all of
+it the model bench at typical, whose two-tone comparison is its longest run.
+
+A first fix opened the two-tone windows 100 ns earlier (off from 300 ns,
+normal from 1000 ns) to shorten every two-tone run. It moved the
+suppression by 0.37 dB at tt_1v80_27C (12.68 dB), 0.51 dB at ff_2v00_85C
+and 0.67 dB at ff, -20 C with high-R resistors (CI run of commit ddf0234),
+more than the 0.13 dB that a 50 ns move gives around the settled windows,
+so the off window at 300 ns is not settled. That change was reverted. The
+whole mixer's sign-off now runs with ten slots on the eight cores (make
+signoff), so the crossing runs start earlier and share the cores with the
+rest.
+
