@@ -895,5 +895,7 @@ more than the 0.13 dB that a 50 ns move gives around the settled windows,
 so the off window at 300 ns is not settled. That change was reverted. The
 whole mixer's sign-off now runs with ten slots on the eight cores (make
 signoff), so the crossing runs start earlier and share the cores with the
-rest.
+rest. The CI run of commit 76441ca then took 1539 s and 125 CPU-minutes,
+with the spec phase at 1008 s instead of 1236 s, and its values were
+identical to those of 2b13f4c.
 

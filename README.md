@@ -23,11 +23,13 @@ injection-off, detector-monitor or bias-monitor mode.
 
 ## 1 Results
 
-The table below gives the worst corner of each row in the last run of
-.ci/run on a clean clone (commit 2b13f4c, 24 Dec 2026, 8 cores, plain PATH
-and empty HOME). The run took 1787 s and 139 CPU-minutes of user time, and
-ended SIGNOFF OPEN for paua (16 of 19 items passed, all three planted
-faults caught) and SIGNOFF PASS for paua_core. Every row of paua runs with mix_core
+The table below gives the worst corner of each row in the run of .ci/run
+on a clean clone of commit 2b13f4c (24 Dec 2026, 8 cores, plain PATH and
+empty HOME). It ended SIGNOFF OPEN for paua (16 of 19 items passed, all
+three planted faults caught) and SIGNOFF PASS for paua_core. The last run,
+of commit 76441ca on the same circuit and benches with ten run slots for
+paua, gave identical values, took 1539 s of wall time and 125 CPU-minutes
+of user time, and ended with the same verdicts. Every row of paua runs with mix_core
 drawn and extracted for capacitance (parallel fingers merged) and the other
 blocks as schematics, which signoff labels "schematic". The gain row of
 paua_core (7.4 dB at ss_1v60_85C) is on the same extraction, with zero DRC
