@@ -118,12 +118,24 @@ def folder():
     return pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
+
+
 # ----------------------------------------------------------------------------
 # Phasors
 # ----------------------------------------------------------------------------
 
-def load(work, name):
-    return run_plot(str(work / name))
+def load(work, name, vectors=()):
+    """A run's raw file, failing on a missing file or vector."""
+    try:
+        plot = run_plot(str(work / name))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{work.name}: {name} unreadable ({error})") from error
+    missing = [vector for vector in vectors if vector.lower() not in plot.data]
+    if missing:
+        raise BenchError(f"{work.name}: {name} has no {', '.join(missing)}")
+    return plot
 
 
 def window_phasors(plot, signal, start, frequencies):

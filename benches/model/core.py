@@ -38,6 +38,8 @@ OFF, KNOWN = 400e-9, 1050e-9
 GATES = ("v(xcore.grf_pa)", "v(xcore.grf_pb)",
          "v(xcore.grf_na)", "v(xcore.grf_nb)")
 RF_CURRENT = "i(@n.xcore.xrf_pa.nsg13_hv_nmos[ids])"
+VECTORS = ("v(ifp)", "v(ifn)", "v(vgrf)", "v(outa)", "v(outb)", "v(rfp)",
+           "v(rfn)", "v(vref)", "v(vglo)", RF_CURRENT) + GATES
 
 
 # ----------------------------------------------------------------------------
@@ -109,13 +111,6 @@ def lo_free_phasor(plot, signal, start, frequency):
     return complex(solution[k], -solution[k + 1])
 
 
-def vector(plot, name):
-    try:
-        return plot[name]
-    except KeyError as error:
-        raise BenchError(f"core.raw has no vector {name}") from error
-
-
 def core_figures(work: pathlib.Path) -> dict:
     try:
         return read_core(work)
@@ -124,33 +119,33 @@ def core_figures(work: pathlib.Path) -> dict:
 
 
 def read_core(work):
-    plot = load(work, "core.raw")
+    plot = load(work, "core.raw", VECTORS)
 
     def at(name, start, frequencies):
-        return window_phasors(plot, vector(plot, name), start, frequencies)
+        return window_phasors(plot, plot[name], start, frequencies)
 
     def mean(name):
-        return window_mean(plot, vector(plot, name), OFF)
+        return window_mean(plot, plot[name], OFF)
 
-    buffered = vector(plot, "v(ifp)") - vector(plot, "v(ifn)")
+    buffered = plot["v(ifp)"] - plot["v(ifn)"]
     off = window_phasors(plot, buffered, OFF, TONES + PRODUCTS)
     known = window_phasors(plot, buffered, KNOWN, TONES + PRODUCTS)
     injected = (at("v(vgrf)", KNOWN, (BEAT,))[0]
                 - at("v(vgrf)", OFF, (BEAT,))[0])
 
-    plus = vector(plot, GATES[0]) + vector(plot, GATES[1])
-    minus = vector(plot, GATES[2]) + vector(plot, GATES[3])
+    plus = plot[GATES[0]] + plot[GATES[1]]
+    minus = plot[GATES[2]] + plot[GATES[3]]
     gates = window_phasors(plot, (plus - minus) / 4, OFF, RF)
-    pin = vector(plot, "v(rfp)") - vector(plot, "v(rfn)")
+    pin = plot["v(rfp)"] - plot["v(rfn)"]
     pins = window_phasors(plot, pin, OFF, RF)
-    unbuffered = vector(plot, "v(outa)") - vector(plot, "v(outb)")
+    unbuffered = plot["v(outa)"] - plot["v(outb)"]
     core = window_phasors(plot, unbuffered, OFF, TONES)
 
     # Effective figures of device pa with the LO switching, whose current
     # also carries LO mixing products. Magnitudes, because the extraction
     # swaps its drain and source.
     current = np.abs(at(RF_CURRENT, OFF, RF))
-    product = abs(lo_free_phasor(plot, vector(plot, RF_CURRENT), OFF, IM3_RF))
+    product = abs(lo_free_phasor(plot, plot[RF_CURRENT], OFF, IM3_RF))
     gate_pa = np.abs(at(GATES[0], OFF, RF))
     gm1 = float(np.mean(current / gate_pa))
     gm3 = float(product / (0.75 * gate_pa[0] ** 2 * gate_pa[1]))

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 import blocks
-from blocks import ROOT, BenchError
+from blocks import ROOT, BenchError, show
 
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -41,22 +41,6 @@ VOUT = 1.03
 
 
 # ----------------------------------------------------------------------------
-# Raw files
-# ----------------------------------------------------------------------------
-
-def load(work, name, vectors):
-    """A run's raw file, failing on a missing file or vector."""
-    try:
-        plot = blocks.load(work, name)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{work.name}: {name} unreadable ({error})") from error
-    missing = [vector for vector in vectors if vector.lower() not in plot.data]
-    if missing:
-        raise BenchError(f"{work.name}: {name} has no {', '.join(missing)}")
-    return plot
-
-
-# ----------------------------------------------------------------------------
 # Buffer
 # ----------------------------------------------------------------------------
 
@@ -67,7 +51,7 @@ def buffer_deck(work: pathlib.Path, atone: float, vout: float) -> pathlib.Path:
 
 def buffer_figures(work: pathlib.Path) -> dict:
     """IF tones, IM3 products and the IM3 per tone cubed of each product."""
-    plot = load(work, "buffer.raw", IF_PINS)
+    plot = blocks.load(work, "buffer.raw", IF_PINS)
     values = twotone_post.window_phasors(plot, BUFFER_START)
     tones, im3 = values[:2], values[2:]
     if min(np.abs(tones)) < 1e-3:
@@ -168,7 +152,7 @@ def comparison_deck(work: pathlib.Path) -> pathlib.Path:
 
 def comparison_figures(work: pathlib.Path) -> dict:
     """IF phasors and suppression of the two-tone case, bias nets when off."""
-    plot = load(work, "twotone.raw",
+    plot = blocks.load(work, "twotone.raw",
                 IF_PINS + tuple(f"v(xdut.{net})" for net in BIAS_NETS))
     off = twotone_post.window_phasors(plot, twotone_post.OFF)
     on = twotone_post.window_phasors(plot, twotone_post.NORMAL)
@@ -184,10 +168,6 @@ def comparison_figures(work: pathlib.Path) -> dict:
 # ----------------------------------------------------------------------------
 # Standalone runs
 # ----------------------------------------------------------------------------
-
-def show(name, value, digits=4):
-    print(f"{name} = {value:.{digits}f}")
-
 
 def main():
     work = blocks.folder()

@@ -19,7 +19,7 @@ sys.path.insert(0, str(HERE))
 import core                                               # noqa: E402
 import output                                             # noqa: E402
 import path                                               # noqa: E402
-from blocks import BenchError, folder, simulate          # noqa: E402
+from blocks import BenchError, folder, show, simulate    # noqa: E402
 from paua import model                                    # noqa: E402
 from paua.spectrum import db                              # noqa: E402
 
@@ -44,7 +44,7 @@ def level_name(level):
 # Parameters from the block runs
 # ----------------------------------------------------------------------------
 
-def core_terms(run, pins, b3, source):
+def core_terms(run, pins, b3):
     """Tone gain, effective a3 and the injection's effect of one core run.
 
     The run's pins sit about 1 % under the whole circuit's, behind the bench
@@ -67,9 +67,9 @@ def core_terms(run, pins, b3, source):
         raise BenchError("the core run's known injection did not reach VGRF")
     a2 = np.array([change[0] / np.conj(injected), change[1] / injected])
 
-    # whole circuit's pin phasor over the run's, both as a SIN source gives it
-    scale = source * -1j * pins / run["pins"]
-    return tones * scale / source, a3, a2
+    # per source amplitude at the whole circuit's pins, a SIN source being
+    # -j times its amplitude
+    return tones * -1j * pins / run["pins"], a3, a2
 
 
 def build_params(levels, amplifier, network, cores, detectors, buffer, noise):
@@ -80,9 +80,8 @@ def build_params(levels, amplifier, network, cores, detectors, buffer, noise):
     b3 = buffer["b3"]
 
     tone_low, tone_high, a3_low, a3_high, a2_low, a2_high, conv = ([] for _ in range(7))
-    for level, run, detected in zip(levels, cores, detectors):
-        source = model.source_amplitude(level)
-        tone, a3, a2 = core_terms(run, pins, b3, source)
+    for run, detected in zip(cores, detectors):
+        tone, a3, a2 = core_terms(run, pins, b3)
         tone_low.append(tone[0])
         tone_high.append(tone[1])
         a3_low.append(a3[0])
@@ -151,10 +150,6 @@ def run_blocks(work, levels, compare):
 # ----------------------------------------------------------------------------
 # Printing
 # ----------------------------------------------------------------------------
-
-def show(name, value, digits=4):
-    print(f"{name} = {value:.{digits}f}")
-
 
 def show_complex(name, value, scale=1.0, digits=4):
     show(name, abs(value) * scale, digits)
