@@ -35,6 +35,15 @@ NEAR_LO = tuple(1e6 * f for f in range(860, 935, 5) if f != 885)
 # windows: injection off, known injection
 OFF, KNOWN = 400e-9, 1050e-9
 
+def rf_width():
+    """Width of one RF device, from the schematic."""
+    text = (ROOT / "cells/mix_core.spice").read_text()
+    found = re.search(r"^Xrf_pa\s.*?\bw=([0-9.]+)u", text, re.M)
+    if not found:
+        raise BenchError("no width for Xrf_pa in cells/mix_core.spice")
+    return float(found[1]) * 1e-6
+
+
 GATES = ("v(xcore.grf_pa)", "v(xcore.grf_pb)",
          "v(xcore.grf_na)", "v(xcore.grf_nb)")
 RF_CURRENT = "i(@n.xcore.xrf_pa.nsg13_hv_nmos[ids])"
@@ -150,6 +159,9 @@ def read_core(work):
     gm1 = float(np.mean(current / gate_pa))
     gm3 = float(product / (0.75 * gate_pa[0] ** 2 * gate_pa[1]))
 
+    # mean density of device pa over whole LO periods, A/m = uA/um
+    density = abs(mean(RF_CURRENT)) / rf_width()
+
     # drain margin at the LO peaks and triode share, as the balance deck reads them
     margin, share = balance_post.drain_figures(plot, OFF)
 
@@ -165,6 +177,7 @@ def read_core(work):
             "vout": mean("v(outa)"), "vref": mean("v(vref)"),
             "vglo": mean("v(vglo)"), "vgrf": mean("v(vgrf)"),
             "gm1_eff": gm1, "gm3_eff": gm3,
+            "density": density,
             "drain_margin": float(margin), "triode_share": float(share)}
 
 
@@ -190,7 +203,15 @@ def report(name, network, figures, level_dbm):
     effect = ((figures["im3_known"] - im3) / tones
               / np.array([np.conj(injected), injected]))
     predicted = source_amplitude(level_dbm) * np.abs(network["gates"])
-    lines = {"tone_low_mv": 1e3 * abs(tones[0]),
+    need = -(im3 / tones) / effect
+    lines = {"need_low_mv": 1e3 * abs(need[0]),
+             "need_low_deg": -degrees(need[0]),
+             "need_high_mv": 1e3 * abs(need[1]),
+             "need_high_deg": degrees(need[1]),
+             "density_ua_um": figures["density"],
+             "drain_margin_v": figures["drain_margin"],
+             "triode_share": figures["triode_share"],
+"tone_low_mv": 1e3 * abs(tones[0]),
              "tone_high_mv": 1e3 * abs(tones[1]),
              "imd3_off_low_dbc": db(abs(im3[0]) / abs(tones[0])),
              "imd3_off_high_dbc": db(abs(im3[1]) / abs(tones[1])),
