@@ -159,8 +159,8 @@ XM4       d2      d1      VDDA   VDDA   sg13_hv_pmos w=15u  l=0.5u ng=1   $ mirr
 * ---------------------------------------------------------------------------
 XM5       VGRF    d2      VDDA   VDDA   sg13_hv_pmos w=240u l=0.5u ng=24  $ 1.2 mA, density of XM3
 XM6       VGRF    VBN     VSSA   VSSA   sg13_hv_nmos w=300u l=2u   ng=12  $ 60 VBN units, 1.2 mA
-XRz       d2      comp    VSSA   rppd w=2u l=19.79u                   $ 2.6 kohm, zero below the output pole
-XCc       comp    VGRF    cap_cmim w=38.3u l=38.3u                    $ 2.2 pF Miller, 64 deg in the gate load
+XRz       d2      comp    VSSA   rppd w=2u l=15.22u                   $ 2.0 kohm, zero below the output pole
+XCc       comp    VGRF    cap_cmim w=41.64u l=41.64u                  $ 2.6 pF Miller, 63 deg at ff, -20 C, low-R
 
 * ---------------------------------------------------------------------------
 * Wire loads
