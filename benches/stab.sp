@@ -11,7 +11,7 @@ inj_amp loop gain over the 16 gain codes, in the mixer core's gate network
 * ---------------------------------------------------------------------------
 Vdda      vdda_s  0       {vdd}
 Rdda      vdda_s  vdda    0.5
-Xbias     vdda    0       vbn     vbp     vref    vbd     vglo    bias_cgm
+Xbias     vdda    0       vbn     vbp     vref    vbd     vglo    vbl    bias_cgm
 
 * ---------------------------------------------------------------------------
 * Inputs
@@ -22,7 +22,7 @@ Xrfbal    rfs     0       rfp     rfn     balun_lattice rdiff=200 f0=905meg cpin
 Rlo       los     0       50
 Xlobal    los     0       lop     lon     balun_lattice rdiff=400 f0=885meg cpin=0.35p
 Xdet      vdda    0       rfp     rfn     vbd     det     det_sq
-Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    vbp     outa    outb    mix_core
+Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    vbp     vbl     outa    outb    mix_core
 Xbuf      vdda    0       outa    outb    vbn     ifp     ifn     if_buf
 Rifp      ifp     0       10k
 Rifn      ifn     0       10k

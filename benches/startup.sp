@@ -19,7 +19,7 @@ RSUP  SUP  VDDA 1
 VBLK  VDDA VDDB 0
 VLOAD VDDA VDDL 0
 
-XDUT  VDDB 0 VBN VBP VREF VBD VGLO bias_cgm
+XDUT  VDDB 0 VBN VBP VREF VBD VGLO VBL bias_cgm
 XLOAD VDDL 0 VBN VBP VREF VBD VGLO bias_loads
 
 .control
@@ -38,7 +38,7 @@ while k < 2
     alterparam tramp = 100u
     reset
   end
-  save v(vdda) i(vblk) @n.xdut.xmn1.nsg13_hv_nmos[ids]
+  save v(vdda) i(vblk) @n.xdut.xmn1.nsg13_hv_nmos[ids] @n.xdut.xmq1.nsg13_hv_nmos[ids]
   let tend = tstop[k]
   tran 20n $&tend 0 50n
 
@@ -57,8 +57,14 @@ while k < 2
 
   * A core that never started draws only start-up leakage, so the band
   * around the final value means nothing. Report the run length instead.
+  * The specific-current reference is checked the same way, because it
+  * carries a tenth of the block current and could stay off inside the band.
   let icore = abs(@n.xdut.xmn1.nsg13_hv_nmos[ids][n])
+  let ispec = abs(@n.xdut.xmq1.nsg13_hv_nmos[ids][n])
   if icore < 5e-6
+    let ts = tend
+  end
+  if ispec < 1e-6
     let ts = tend
   end
 

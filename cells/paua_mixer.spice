@@ -5,8 +5,8 @@
 .subckt paua_mixer VDDA VSSA VDDD RFP RFN LOP LON IFP IFN G0 G1 G2 G3
 + INJ_OFF_L MON_DET_L MON_BIAS_L TEST
 
-Xbias VDDA VSSA VBN VBP VREF VBD VGLO bias_cgm
-Xcore VDDA VSSA RFP RFN LOP LON VGRF VGLO VBP OUTA OUTB mix_core
+Xbias VDDA VSSA VBN VBP VREF VBD VGLO VBL bias_cgm
+Xcore VDDA VSSA RFP RFN LOP LON VGRF VGLO VBP VBL OUTA OUTB mix_core
 Xdet  VDDA VSSA RFP RFN VBD DET det_sq
 
 * VGRF and the feedback sense join here, at the gate network

@@ -16,7 +16,7 @@ RSUP  SUP  VDDA 1
 VBLK  VDDA VDDB 0
 VLOAD VDDA VDDL 0
 
-XDUT  VDDB 0 VBN VBP VREF VBD VGLO bias_cgm
+XDUT  VDDB 0 VBN VBP VREF VBD VGLO VBL bias_cgm
 XLOAD VDDL 0 VBN VBP VREF VBD VGLO bias_loads
 
 .control

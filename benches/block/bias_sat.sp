@@ -15,7 +15,7 @@ VSUP  SUP  0    PWL(0 0 1u {vdd})
 RSUP  SUP  VDDA 1
 VLOAD VDDA VDDL 0
 
-XDUT  VDDA 0 VBN VBP VREF VBD VGLO bias_cgm
+XDUT  VDDA 0 VBN VBP VREF VBD VGLO VBL bias_cgm
 XLOAD VDDL 0 VBN VBP VREF VBD VGLO bias_loads
 
 .control

@@ -9,7 +9,7 @@ IF buffer alone, two tones at 40 mV per side
 * The core's outputs are stood in for by 15 and 25 MHz tones of 40 mV per
 * side each, from 1 kohm (the core's load) at the core's output DC.
 .param atone=0.04 vout=0.72
-Xbias vdda 0 vbn vbp vref vbd vglo bias_cgm
+Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
 Va1 a1 0 dc {vout} sin({vout} {atone} 15meg)
 Va2 a2 a1 dc 0 sin(0 {atone} 25meg)
 Ra a2 outa 1k

@@ -25,7 +25,7 @@ mix_core alone, two-tone conversion and IMD3
 Vsup    vsup    0       {vdd}
 Rsup    vsup    vdda    1
 
-Xbias   vdda    vref    vglo_s  vbp  bias_standin
+Xbias   vdda    vref    vglo_s  vbp  vbl  bias_standin
 
 Vinj    vinj    vref    dc 0 sin(0 {binj} 10meg 0 0 {phinj})
 Rgrf    vinj    vgrf    100
@@ -59,7 +59,7 @@ Xblo    lob 0 lop lon   balun_lattice rdiff=400 f0=885meg cpin={cpin_lo}
 * Device under test
 * ---------------------------------------------------------------------------
 
-Xdut    vdda 0 rfp rfn lop lon vgrf vglo vbp outa outb  mix_core
+Xdut    vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb  mix_core
 
 * ---------------------------------------------------------------------------
 * IF buffer input stand-in

@@ -13,7 +13,7 @@ inj_amp injection path, DET to VGRF at 10 MHz, injection on and off
 Vdda      vdda    0       {vdd}
 Vamp      vamp    0       {vdd}
 Vbsup     vbsup   0       {vdd}
-Xbias     vbsup   0       vbn     vbp     vref    vbd     vglo    bias_cgm
+Xbias     vbsup   0       vbn     vbp     vref    vbd     vglo    vbl    bias_cgm
 
 * ---------------------------------------------------------------------------
 * Detector stand-in, 13 mV peak at 10 MHz on 1.1 V behind 2 kohm
@@ -45,7 +45,7 @@ Rrf       rfs     0       50
 Xrfbal    rfs     0       rfp     rfn     balun_lattice rdiff=200 f0=905meg cpin=0.45p
 Rlo       los     0       50
 Xlobal    los     0       lop     lon     balun_lattice rdiff=400 f0=885meg cpin=0.35p
-Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    vbp     outa    outb    mix_core
+Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    vbp     vbl     outa    outb    mix_core
 
 * Start the operating point near VREF. Without it the r3_cmc resistors can
 * saturate during the first iterations and the solver settles on a dead state.

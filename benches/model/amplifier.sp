@@ -11,7 +11,7 @@ Injection amplifier path from DET to VGRF in the core's gate network
 * Bias and drive
 * ---------------------------------------------------------------------------
 .param det_dc={vdd-0.85}
-Xbias    vdda     0        vbn      vbp      vref     vbd      vglo     bias_cgm
+Xbias    vdda     0        vbn      vbp      vref     vbd      vglo     vbl     bias_cgm
 
 * DET at its own DC behind the detector's rsil load resistor
 Vdet     det_s    0        dc {det_dc} ac 1
@@ -32,7 +32,7 @@ Rrf      rfs      0        50
 Xrfbal   rfs      0        rfp      rfn      balun_lattice rdiff=200 f0=905meg cpin=0.45p
 Rlo      los      0        50
 Xlobal   los      0        lop      lon      balun_lattice rdiff=400 f0=885meg cpin=0.35p
-Xcore    vdda 0 rfp rfn lop lon vgrf vglo vbp outa outb mix_core
+Xcore    vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
 
 * Start near VREF, where the amplifier's resistors stay out of saturation,
 * and give the core's common-mode loop its usual start.

@@ -12,7 +12,7 @@ IF buffer third-order term at the core's output level
 * ---------------------------------------------------------------------------
 * Block and loads
 * ---------------------------------------------------------------------------
-Xbias vdda 0 vbn vbp vref vbd vglo bias_cgm
+Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
 Xbuf  vdda 0 outa outb vbn ifp ifn if_buf
 Xlifp ifp  if_load
 Xlifn ifn  if_load

@@ -14,7 +14,7 @@ Square-law detector beat into the injection amplifier's input
 * ph the SIN phase in degrees), split half on each pin. The 1 ohm bench
 * resistors move the pins slightly, so the pins are measured in the run.
 .param a900=0.03 ph900=-28 a910=0.03 ph910=-28
-Xbias    vdda     0        vbn      vbp      vref     vbd      vglo     bias_cgm
+Xbias    vdda     0        vbn      vbp      vref     vbd      vglo     vbl     bias_cgm
 
 Vp900    p900     0        dc 0 sin(0 {a900/2}  900meg 0 0 {ph900})
 Vp910    p910     p900     dc 0 sin(0 {a910/2}  910meg 0 0 {ph910})

@@ -12,8 +12,8 @@ RF input network, source to pins and RF gates
 * ---------------------------------------------------------------------------
 * Blocks on the RF pins
 * ---------------------------------------------------------------------------
-Xbias vdda 0 vbn vbp vref vbd vglo bias_cgm
-Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp outa outb mix_core
+Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
+Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
 Xdet  vdda 0 rfp rfn vbd det det_sq
 
 * bench source and 10 ohm bench resistor holding VGRF

@@ -19,8 +19,8 @@ mix_core output noise at two static LO states, core and IF buffer in their load
 * The RF source's 50 ohm is the noise reference. The LO balun is terminated
 * by the LO source's 50 ohm, and its sine never runs because this deck has
 * no transient.
-Xbias vdda 0 vbn vbp vref vbd vglo bias_cgm
-Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp outa outb mix_core
+Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
+Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
 Xbuf  vdda 0 outa outb vbn ifp ifn if_buf
 Xlifp ifp  if_load
 Xlifn ifn  if_load
