@@ -142,11 +142,11 @@ Cw_vbd VBD VSSA 30f                                      $ wire estimate
 XMN8 PL   NBS  VSSA VSSA sg13_hv_nmos w=9u  l=2u ng=2    $ 20 uA from the sum diode
 XMP8 PL   PL   VDDA VDDA sg13_hv_pmos w=160u l=1u ng=10  $ 16 um by 1 um fingers, 2 uA each
 XMP6 NGLO PL   VDDA VDDA sg13_hv_pmos w={16u*ng_lo_source} l=1u ng={ng_lo_source}  $ 34 uA source
-* The drop, about 0.22 V, sets the RF drain margin at the LO peak and the
+* The drop, about 0.27 V, sets the RF drain margin at the LO peak and the
 * LO conduction angle, so it must hold over corners. It is rppd on the held
 * current. An rsil drop here (+3100 ppm/K, 14 % corners) moved the RF
 * devices' mean density 0.87 to 1.23 times typical through the conduction angle.
-XRL1 NGLO NLO  VSSA rppd w=0.5u l=12.4u                  $ 6.4 kohm
+XRL1 NGLO NLO  VSSA rppd w=0.5u l=15.2u                  $ 7.9 kohm
 XMN6 NLO  NLO  VSSA VSSA sg13_hv_nmos w={w_lo_replica} l=0.45u ng=1                $ LO device replica
 XRF6 NGLO VGLO VSSA rppd w=0.5u l=192u                   $ 100 kohm, 0.5 MHz with XCF6
 XCF6 VGLO VSSA cap_cmim w=44.7u l=44.7u                  $ 3 pF

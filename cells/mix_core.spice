@@ -37,29 +37,29 @@ Xlo_nb  OUTB  glo_p   d_nb  VSSA  sg13_hv_nmos  w=192u  l=0.45u  ng=24  $ low Vo
 * ---------------------------------------------------------------------------
 
 * One rsil row of 14 segments, interleaved a b a b. The end dummies have both
-* terminals on VDDA and carry no current. The loads are 3 kohm, because the
+* terminals on VDDA and carry no current. The loads are 2.7 kohm, because the
 * RF current no longer rises at ss and gm falls there with the mobility.
-Xrl_dl   VDDA   VDDA   VSSA  rsil  w=2u  l=143u  $ end dummy
-Xrl_a1   VDDA   la1    VSSA  rsil  w=2u  l=143u  $ 6 x 500 ohm = 3.0 kohm
-Xrl_b1   VDDA   lb1    VSSA  rsil  w=2u  l=143u  $ 6 x 500 ohm = 3.0 kohm
-Xrl_a2   la1    la2    VSSA  rsil  w=2u  l=143u
-Xrl_b2   lb1    lb2    VSSA  rsil  w=2u  l=143u
-Xrl_a3   la2    la3    VSSA  rsil  w=2u  l=143u
-Xrl_b3   lb2    lb3    VSSA  rsil  w=2u  l=143u
-Xrl_a4   la3    la4    VSSA  rsil  w=2u  l=143u
-Xrl_b4   lb3    lb4    VSSA  rsil  w=2u  l=143u
-Xrl_a5   la4    la5    VSSA  rsil  w=2u  l=143u
-Xrl_b5   lb4    lb5    VSSA  rsil  w=2u  l=143u
-Xrl_a6   la5    OUTA   VSSA  rsil  w=2u  l=143u
-Xrl_b6   lb5    OUTB   VSSA  rsil  w=2u  l=143u
-Xrl_dr   VDDA   VDDA   VSSA  rsil  w=2u  l=143u  $ end dummy
+Xrl_dl   VDDA   VDDA   VSSA  rsil  w=2u  l=128.6u  $ end dummy
+Xrl_a1   VDDA   la1    VSSA  rsil  w=2u  l=128.6u  $ 6 x 450 ohm = 2.7 kohm
+Xrl_b1   VDDA   lb1    VSSA  rsil  w=2u  l=128.6u  $ 6 x 450 ohm = 2.7 kohm
+Xrl_a2   la1    la2    VSSA  rsil  w=2u  l=128.6u
+Xrl_b2   lb1    lb2    VSSA  rsil  w=2u  l=128.6u
+Xrl_a3   la2    la3    VSSA  rsil  w=2u  l=128.6u
+Xrl_b3   lb2    lb3    VSSA  rsil  w=2u  l=128.6u
+Xrl_a4   la3    la4    VSSA  rsil  w=2u  l=128.6u
+Xrl_b4   lb3    lb4    VSSA  rsil  w=2u  l=128.6u
+Xrl_a5   la4    la5    VSSA  rsil  w=2u  l=128.6u
+Xrl_b5   lb4    lb5    VSSA  rsil  w=2u  l=128.6u
+Xrl_a6   la5    OUTA   VSSA  rsil  w=2u  l=128.6u
+Xrl_b6   lb5    OUTB   VSSA  rsil  w=2u  l=128.6u
+Xrl_dr   VDDA   VDDA   VSSA  rsil  w=2u  l=128.6u  $ end dummy
 
 * PMOS bleeds carry most of the core's DC, so the loads only set the gain.
 * The fixed bleeds mirror VBL, which the bias takes from the same reference
 * as the RF devices, so they follow the RF current. A common-mode loop sets
 * the trim bleeds' gates so that the output common mode sits at VGLO, which
-* keeps the LO devices saturated at the LO peak. It then only supplies what
-* the loads' drop (VDDA - VGLO over RL) leaves over.
+* keeps the LO devices saturated at the LO peak. The trim bleeds then carry
+* only what the loads and the fixed bleeds leave of the RF current.
 Xbf_a   OUTA  VBL   VDDA   VDDA  sg13_hv_pmos  w=340u  l=1u  ng=34  $ 34 x VBL finger, 0.6 mA
 Xbf_b   OUTB  VBL   VDDA   VDDA  sg13_hv_pmos  w=340u  l=1u  ng=34  $ 34 x VBL finger, 0.6 mA
 Xbl_a   OUTA  bg    VDDA   VDDA  sg13_hv_pmos  w=320u  l=1u  ng=32  $ trim, 0.1 to 0.4 mA
