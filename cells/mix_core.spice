@@ -62,8 +62,8 @@ Xrl_dr   VDDA   VDDA   VSSA  rsil  w=2u  l=128.6u  $ end dummy
 * only what the loads and the fixed bleeds leave of the RF current.
 Xbf_a   OUTA  VBL   VDDA   VDDA  sg13_hv_pmos  w=340u  l=1u  ng=34  $ 34 x VBL finger, 0.6 mA
 Xbf_b   OUTB  VBL   VDDA   VDDA  sg13_hv_pmos  w=340u  l=1u  ng=34  $ 34 x VBL finger, 0.6 mA
-Xbl_a   OUTA  bg    VDDA   VDDA  sg13_hv_pmos  w=320u  l=1u  ng=32  $ trim, 0.1 to 0.4 mA
-Xbl_b   OUTB  bg    VDDA   VDDA  sg13_hv_pmos  w=320u  l=1u  ng=32  $ trim, 0.1 to 0.4 mA
+Xbl_a   OUTA  bg    VDDA   VDDA  sg13_hv_pmos  w=320u  l=1u  ng=32  $ trim, 0.3 to 0.45 mA
+Xbl_b   OUTB  bg    VDDA   VDDA  sg13_hv_pmos  w=320u  l=1u  ng=32  $ trim, 0.3 to 0.45 mA
 
 Xrs_a   OUTA  cm    VSSA   rppd  w=0.5u  l=154u  $ 80 kohm, 0.3 dB load
 Xrs_b   OUTB  cm    VSSA   rppd  w=0.5u  l=154u  $ 80 kohm, 0.3 dB load
