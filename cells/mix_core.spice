@@ -64,16 +64,25 @@ Xbl_b   OUTB  bg    VDDA   VDDA  sg13_hv_pmos  w=800u  l=1u  ng=80  $ up to 1.2 
 Xrs_a   OUTA  cm    VSSA   rppd  w=0.5u  l=154u  $ 80 kohm, 0.3 dB load
 Xrs_b   OUTB  cm    VSSA   rppd  w=0.5u  l=154u  $ 80 kohm, 0.3 dB load
 
-* loop bias, 4 uA tail
-Xcb_p   cbn   VBP   VDDA   VDDA  sg13_hv_pmos  w=10u  l=2u  ng=1  $ VBP unit, 20 uA
-Xcb_n   cbn   cbn   VSSA   VSSA  sg13_hv_nmos  w=20u  l=2u  ng=2
-Xct     ctail cbn   VSSA   VSSA  sg13_hv_nmos  w=4u   l=2u  ng=1  $ a fifth of the diode
+* loop bias, two 2 uA tails
+Xcb_p   cbn      VBP   VDDA   VDDA  sg13_hv_pmos  w=10u  l=2u  ng=1  $ VBP unit, 20 uA
+Xcb_n   cbn      cbn   VSSA   VSSA  sg13_hv_nmos  w=20u  l=2u  ng=2
+Xct_a   ctail    cbn   VSSA   VSSA  sg13_hv_nmos  w=2u   l=2u  ng=1  $ a tenth of the diode
+Xct_b   ctail_b  cbn   VSSA   VSSA  sg13_hv_nmos  w=2u   l=2u  ng=1  $ a tenth of the diode
 
 * loop amplifier, bg rises with the common mode
-Xc1     c1    cm    ctail  VSSA  sg13_hv_nmos  w=10u  l=1u  ng=1
-Xc2     bg    VGLO  ctail  VSSA  sg13_hv_nmos  w=10u  l=1u  ng=1
-Xc3     c1    c1    VDDA   VDDA  sg13_hv_pmos  w=2u   l=1u  ng=1  $ bleed density at balance
-Xc4     bg    c1    VDDA   VDDA  sg13_hv_pmos  w=2u   l=1u  ng=1
+Xc1     c1       cm    ctail    VSSA  sg13_hv_nmos  w=10u  l=1u  ng=1
+Xc2     bg       VGLO  ctail_b  VSSA  sg13_hv_nmos  w=10u  l=1u  ng=1
+Xc3     c1       c1    VDDA     VDDA  sg13_hv_pmos  w=2u   l=1u  ng=1  $ bleed density at balance
+Xc4     bg       c1    VDDA     VDDA  sg13_hv_pmos  w=2u   l=1u  ng=1
+
+* The pair is degenerated between its split tails, so the loop crosses unity
+* near 3 MHz instead of 12 to 16 MHz. At the 10 MHz tone spacing the loads
+* and capacitors then set most of the outputs' common mode, whose phase had
+* moved with the loop's gain over the corners and turned the RF devices'
+* need for injection. The loop must still settle within 0.4 us after the LO
+* starts, so it is not made slower.
+Xrd     ctail    ctail_b  VSSA  rhigh  w=0.5u  l=60u  $ 160 kohm, gm down 5 times, no DC drop at balance
 
 * LO and RF sum products are filtered here, because their common-mode swing
 * on OUTA pushes the LO devices into triode.
