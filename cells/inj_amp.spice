@@ -84,7 +84,7 @@ XSTAP     sig_ac  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ as X
 * most of the loop's lag, so the path sits near -4 degrees.
 XRa       sig_in  lead    VSSA   rppd w=0.5u l=97.04u                 $ 50 kohm, narrow for low parasitic C
 XCa       sig_in  lead    cap_cmim w=8.56u l=8.56u                    $ 110 fF, zero near 29 MHz
-XRb       lead    leg_com VSSA   rppd w=0.5u l=16.27u                 $ 8.5 kohm
+XRb       lead    leg_com VSSA   rhigh w=0.5u l=3.1u                  $ 8.5 kohm
 
 * ---------------------------------------------------------------------------
 * Gain code legs
@@ -130,7 +130,10 @@ XL3FN     leg_3   g3_c    VFB    VSSA   sg13_hv_nmos w=8u  l=0.45u ng=1 $ 8 unit
 XL3FP     leg_3   g3_t    VFB    VFB    sg13_hv_pmos w=8u  l=0.45u ng=1 $ 8 units
 
 * feedback resistor, sets the path gain with Ra and Rb
-XRf       VFB     vin_n   VSSA   rppd w=1u l=79.63u                   $ 20.6 kohm, -0.16 at code 8
+* Rf is rsil (+3100 ppm/K) and Rb rhigh (-2300 ppm/K), so the path gain
+* rises about 1.4 times from -20 to 85 C. The core's need for injection
+* rises about twice over that range, and the detector alone is flat.
+XRf       VFB     vin_n   VSSA   rsil w=0.5u l=1470u                  $ 20.3 kohm, -0.16 at code 8
 
 * ---------------------------------------------------------------------------
 * Op-amp bias
