@@ -38,6 +38,7 @@ $(BUILD)/layout/mix_core.gds: layout/mix_core.tcl
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mix_core.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null
 	@grep -q '^mix_core:' $(BUILD)/layout/magic.log || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep '^centroid' $(BUILD)/layout/magic.log
 
 # extraction with parallel fingers merged, the netlist that every bench simulates
 extract: $(BUILD)/extracted/mix_core_merged.spice

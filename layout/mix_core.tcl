@@ -135,13 +135,16 @@ proc cmim {name w l} { device $name cap_cmim [list w $w l $l] }
 # MOS with drain and source straps
 # ----------------------------------------------------------------------------
 
-# Fingers keep the schematic's w/ng. Source/drain vias cover 80 % of the
-# finger, away from the wired gate strap, so that the gate via clears them.
-# Even diffusion stripes are drains, odd ones sources. Metal3 straps join
-# them: 'lower' names the terminal on the lower half.
-proc mos {name kind device x y gate lower} {
-    set nf [sz $device ng]
-    set fw [expr {[sz $device w] / double($nf)}]
+# Fingers keep the schematic's w/ng, and a device drawn in several parts gets
+# ng/parts fingers in each. Source/drain vias cover 80 % of the finger, away
+# from the wired gate strap, so that the gate via clears them. Even diffusion
+# stripes are drains, odd ones sources. Metal3 straps join them: 'lower' names
+# the terminal on the lower half.
+proc mos {name kind device x y gate lower {parts 1}} {
+    set ng [sz $device ng]
+    if {$ng % $parts} { error "$device: ng=$ng does not split into $parts parts" }
+    set nf [expr {$ng / $parts}]
+    set fw [expr {[sz $device w] / double($ng)}]
     set anchor [expr {$gate eq "top" ? "+80" : "-80"}]
     device $name $kind [list w $fw l [sz $device l] nf $nf topc 1 botc 1 \
         conn_gates 1 viagate 0 guard 1 viasrc $anchor viadrn $anchor]
@@ -215,47 +218,143 @@ load mix_core
 # Dual-gate cells, common centroid
 # ----------------------------------------------------------------------------
 
-# One row in the order pa pb nb na: the OUTA pair sits at the ends and the
-# OUTB pair in the middle (ABBA), RF+ on the left, RF- on the right.
-set cells {pa pb nb na}
-set output {pa OUTA pb OUTB nb OUTB na OUTA}
-set logate {pa p pb n nb p na n}
+# Every RF and LO device is drawn as two halves in one mirrored row, so that
+# the cells grouped by output, by LO phase and by RF phase share one centroid.
+# Each half keeps its RF device below its LO device. Halves are named after
+# their cell and numbered from the left (rf_pa_0 is the left half of rf_pa).
+set cells     {pa pb nb na}
+set placement {pa pb nb na na nb pb pa}
+set output    {pa OUTA pb OUTB nb OUTB na OUTA}
+set logate    {pa p    pb n    nb p    na n}
+set rfgate    {pa p    pb p    nb n    na n}
+
+set parts [expr {[llength $placement] / [llength $cells]}]
+set slots [llength $placement]
+set halves {}
+foreach cell $placement {
+    set name ${cell}_[llength [lsearch -all $halves ${cell}_*]]
+    lappend halves $name
+    lappend halfnames($cell) $name
+    set owner($name) $cell
+}
 
 device probe sg13_hv_nmos [list w [expr {[sz lo w] / [sz lo ng]}] l [sz lo l] \
-    nf [sz lo ng] topc 1 botc 1 guard 1]
+    nf [expr {[sz lo ng] / $parts}] topc 1 botc 1 guard 1]
 set lohx [halfw probe]
 set lohy [halfh probe]
 set pitch [expr {2 * $lohx + 1.0}]
-foreach cell $cells i {0 1 2 3} { set xc($cell) [expr {($i - 1.5) * $pitch}] }
+foreach half $halves i [lsearch -all $placement *] {
+    set xc($half) [expr {($i - ($slots - 1) / 2.0) * $pitch}]
+}
+set xfirst $xc([lindex $halves 0])
+set xlast $xc([lindex $halves end])
 
 set yrf 0
-foreach cell $cells {
-    mos rf_$cell sg13_hv_nmos rf $xc($cell) $yrf bottom s
+foreach half $halves {
+    mos rf_$half sg13_hv_nmos rf $xc($half) $yrf bottom s $parts
 }
-set rfhy [halfh rf_pa]
-set ylo [expr {$yrf + $rfhy + 0.6 + $lohy}]
-foreach cell $cells {
-    mos lo_$cell sg13_hv_nmos lo $xc($cell) $ylo top s
-    tie rf_$cell
+set first [lindex $halves 0]
+set rfhy [halfh rf_$first]
+set rowgap 3.0
+set ylo [expr {$yrf + $rfhy + $rowgap + $lohy}]
+foreach half $halves {
+    mos lo_$half sg13_hv_nmos lo $xc($half) $ylo top s $parts
+    tie rf_$half
 
     # RF drain to LO source
-    lassign $::span(rf_$cell) x1 x2
-    rect m3 $x1 [lindex $::zone(rf_$cell,d) 0] $x2 [lindex $::zone(lo_$cell,s) 1]
+    lassign $::span(rf_$half) x1 x2
+    rect m3 $x1 [lindex $::zone(rf_$half,d) 0] $x2 [lindex $::zone(lo_$half,s) 1]
 
     # LO guard ring down to the VSSA strap
     foreach side {-1 1} {
-        set xt [expr {$xc($cell) + $side * ([ringx rf_$cell] + 1.5)}]
-        set yt [expr {$ylo - [ringy lo_$cell]}]
+        set xt [expr {$xc($half) + $side * ([ringx rf_$half] + 1.5)}]
+        set yt [expr {$ylo - [ringy lo_$half]}]
         rect m1 [expr {$xt - 0.2}] [expr {$yt - 0.11}] [expr {$xt + 0.2}] [expr {$yt + 0.11}]
         square m2 $xt $yt 0.42
         rect via1 [expr {$xt - 0.15}] [expr {$yt - 0.1}] [expr {$xt + 0.15}] [expr {$yt + 0.1}]
         rect via2 [expr {$xt - 0.15}] [expr {$yt - 0.1}] [expr {$xt + 0.15}] [expr {$yt + 0.1}]
-        vwire m3 $xt [lindex $::zone(rf_$cell,s) 0] [expr {$yt + 0.1}] 0.3
+        vwire m3 $xt [lindex $::zone(rf_$half,s) 0] [expr {$yt + 0.1}] 0.3
     }
 }
 
-set vssy [zmid rf_pa s]
+set vssy [zmid rf_$first s]
 set ylotop [expr {$ylo + $lohy}]
+
+# One Metal4 bus per cell joins the drain plates of its halves. The buses run
+# the whole row in the gap between the RF and LO straps, with a VSSA shield
+# on either side, so that every cell's internal node sees the same wire.
+set ygap1 [lindex $::zone(rf_$first,d) 1]
+set ygap2 [lindex $::zone(lo_$first,s) 0]
+set lines [expr {[llength $cells] + 2}]
+set buspitch [expr {($ygap2 - $ygap1) / $lines}]
+lassign $::span(rf_$first) xbus1
+lassign $::span(rf_[lindex $halves end]) - xbus2
+set xshield [expr {max(-$xbus1, $xbus2) + 1.0}]
+foreach cell [concat VSSA $cells VSSA] k [lsearch -all [concat VSSA $cells VSSA] *] {
+    set y [expr {$ygap1 + ($k + 0.5) * $buspitch}]
+    if {$cell eq "VSSA"} {
+        hwire m4 [expr {-$xshield - 0.25}] [expr {$xshield + 0.25}] $y 0.5
+        set ydrainshield $y
+        continue
+    }
+    set ydrain($cell) $y
+    hwire m4 $xbus1 $xbus2 $y 0.5
+    foreach half $halfnames($cell) { square via3 $xc($half) $y 0.3 }
+}
+foreach side {-1 1} {
+    set xs [expr {$side * $xshield}]
+    square via3 $xs $vssy 0.3
+    vwire m4 $xs $vssy $ydrainshield 0.5
+}
+
+# ----------------------------------------------------------------------------
+# Centroids
+# ----------------------------------------------------------------------------
+
+# Each grouping's centroid is taken from the placed devices, weighted by
+# gate width. Groupings of one kind that do not share a centroid stop the
+# script before the GDS is written.
+proc centroid {device names} {
+    set sx 0.0
+    set sy 0.0
+    set sw 0.0
+    foreach name $names {
+        select cell x$name
+        lassign [box values] x1 y1 x2 y2
+        set w [expr {[sz $device w] / $::parts}]
+        set sx [expr {$sx + $w * ($x1 + $x2) / 2.0}]
+        set sy [expr {$sy + $w * ($y1 + $y2) / 2.0}]
+        set sw [expr {$sw + $w}]
+    }
+    select clear
+    list [expr {$sx / $sw}] [expr {$sy / $sw}]
+}
+
+set groupings [list output $output lo $logate rf $rfgate]
+set grouplabel {output,OUTA OUTA output,OUTB OUTB lo,p LO+ lo,n LO- rf,p RF+ rf,n RF-}
+foreach {kind map} $groupings {
+    foreach device {rf lo} {
+        set seen {}
+        foreach {key label} $grouplabel {
+            lassign [split $key ,] by group
+            if {$by ne $kind} { continue }
+            set names {}
+            foreach half $halves {
+                if {[dict get $map $owner($half)] eq $group} { lappend names ${device}_$half }
+            }
+            lassign [centroid $device $names] x y
+            puts [format "centroid  %s devices  %-4s  x %8.3f  y %8.3f um" [string toupper $device] \
+                $label [expr {abs($x) < 0.0005 ? 0.0 : $x}] [expr {abs($y) < 0.0005 ? 0.0 : $y}]]
+            lappend seen $x $y
+        }
+        foreach {x y} [lrange $seen 2 end] {
+            if {abs($x - [lindex $seen 0]) > 0.005 || abs($y - [lindex $seen 1]) > 0.005} {
+                puts "centroid mismatch: [string toupper $device] devices grouped by $kind"
+                quit -noprompt
+            }
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # RF gate network: coupling caps, bias resistors, VGRF
@@ -264,30 +363,50 @@ set ylotop [expr {$ylo + $lohy}]
 cmim cc_pa [sz crf w] [sz crf l]
 set cchx [halfw cc_pa]
 set ccpitch [expr {2 * $cchx + 2.0}]
-set captop [expr {$yrf - $rfhy - 6}]
+set captop [expr {$yrf - $rfhy - 9}]
 set ccy [expr {$captop - $cchx}]
-set jogy [expr {$captop + 3.5}]
 set taby [expr {$captop + 1.2}]
 
-foreach cell $cells i {0 1 2 3} {
-    set xcap($cell) [expr {($i - 1.5) * $ccpitch}]
+foreach cell $cells i [lsearch -all $cells *] {
+    set xcap($cell) [expr {($i - ([llength $cells] - 1) / 2.0) * $ccpitch}]
     if {$cell ne "pa"} { cmim cc_$cell [sz crf w] [sz crf l] }
     place cc_$cell $xcap($cell) $ccy
     rppd rb_$cell [sz rbias w] [sz rbias l]
+    set ygrf($cell) [expr {$captop + 3.5 + $i * 1.0}]
 }
 set rbhy [halfh rb_pa]
 set yrb [expr {$ccy - $cchx - 2.5 - $rbhy}]
+
+# grf: one Metal3 bus per cell under the row, fed by the gates of its halves
+# and tapped at the cap's bottom-plate tab. The buses are of one length and
+# lie in a VSSA shield frame, so that every RF gate sees the same wire.
+set xgrf 0
+foreach cell $cells { set xgrf [expr {max($xgrf, abs($xcap($cell)) + 0.5)}] }
+set xgrf [expr {max($xgrf, abs($xfirst) + 0.5, abs($xlast) + 0.5)}]
+set xframe [expr {$xgrf + 0.8}]
+set yframe1 [expr {$ygrf([lindex $cells 0]) - 1.0}]
+set yframe2 [expr {$ygrf([lindex $cells end]) + 1.0}]
+foreach y [list $yframe1 $yframe2] {
+    hwire m3 [expr {-$xframe - 0.25}] [expr {$xframe + 0.25}] $y 0.5
+}
+foreach side {-1 1} {
+    vwire m3 [expr {$side * $xframe}] [expr {$yframe1 - 0.25}] $vssy 0.5
+}
 foreach cell $cells {
     place rb_$cell $xcap($cell) $yrb
+    hwire m3 -$xgrf $xgrf $ygrf($cell) 0.5
 
-    # grf: gate via, down, jog, bottom-plate tab, down to the bias resistor
-    set xg $xc($cell)
+    foreach half $halfnames($cell) {
+        vwire m2 $xc($half) $ygrf($cell) [expr {$::gatey(rf_$half) + 0.15}] 0.3
+        square via2 $xc($half) $ygrf($cell) 0.3
+    }
+
+    # bottom-plate tab, down to the bias resistor
     set xp $xcap($cell)
-    vwire m2 $xg $jogy [expr {$::gatey(rf_$cell) + 0.15}] 0.3
-    hwire m2 $xg $xp $jogy 0.3
     rect m5 [expr {$xp - 1}] [expr {$captop - 0.5}] [expr {$xp + 1}] [expr {$captop + 2}]
     stack $xp $taby 2 5
-    vwire m2 $xp [piny rb_$cell R1] $jogy 0.3
+    vwire m2 $xp [piny rb_$cell R1] $ygrf($cell) 0.3
+    square via2 $xp $ygrf($cell) 0.3
 }
 
 # block edges, set by the coupling-cap row
@@ -321,14 +440,14 @@ foreach side {-1 1} pin {R1 R2} {
 cmim cf_a [sz cfilt w] [sz cfilt l]
 cmim cf_b [sz cfilt w] [sz cfilt l]
 set cfhx [halfw cf_a]
-set rowedge [expr {2 * $pitch}]
+set rowedge [expr {$slots / 2.0 * $pitch}]
 set xcf [expr {$rowedge + 3 + $cfhx}]
 set ycf [expr {$vssy + $cfhx - 2}]
 place cf_a -$xcf $ycf
 place cf_b $xcf $ycf
 
 set xtab [expr {$rowedge + 1.5}]
-lassign $::zone(rf_pa,s) yvss1 yvss2
+lassign $::zone(rf_$first,s) yvss1 yvss2
 rect m3 -$edge $yvss1 $edge $yvss2
 foreach side {-1 1} {
     set xs [expr {$side * $xtab}]
@@ -340,48 +459,62 @@ foreach side {-1 1} {
 # LO gates, output buses
 # ----------------------------------------------------------------------------
 
-set ygp [expr {$ylotop + 1.5}]
-set ygn [expr {$ygp + 1.5}]
-set yoa [expr {$ygn + 2.0}]
+# The LO gate buses cross over at the row centre. LO+ runs on the lower
+# track left of it and on the upper one right of it, LO- the other way round,
+# so that each phase's bus mirrors the other's.
+set ylolow [expr {$ylotop + 1.5}]
+set ylohigh [expr {$ylolow + 1.5}]
+set yoa [expr {$ylohigh + 2.0}]
 set yob [expr {$yoa + 3.0}]
 
-foreach cell $cells {
-    set xg $xc($cell)
-    set yb [expr {[dict get $logate $cell] eq "p" ? $ygp : $ygn}]
-    vwire m2 $xg [expr {$::gatey(lo_$cell) - 0.15}] $yb 0.3
+proc lotrack {phase x} {
+    expr {($phase eq "p") == ($x < 0) ? $::ylolow : $::ylohigh}
+}
+
+foreach half $halves {
+    set cell $owner($half)
+    set xg $xc($half)
+    set yb [lotrack [dict get $logate $cell] $xg]
+    vwire m2 $xg [expr {$::gatey(lo_$half) - 0.15}] $yb 0.3
     square via2 $xg $yb 0.3
 
     # LO drain up to its output bus
-    set yd [zmid lo_$cell d]
+    set yd [zmid lo_$half d]
     set yout [expr {[dict get $output $cell] eq "OUTA" ? $yoa : $yob}]
     square via3 $xg $yd 0.3
     vwire m4 $xg $yd $yout 0.5
+    if {$yout == $yoa} { stack $xg $yoa 4 5 }
 }
-stack $xc(pa) $yoa 4 5
-stack $xc(na) $yoa 4 5
 
-# LO gate buses run out to the LO cap taps on the block sides
+# LO gate buses span the block between the LO cap taps on its sides. At the
+# crossover LO+ stays on Metal3 and LO- dips to Metal2.
 cmim cl_p [sz clo w] [sz clo l]
 cmim cl_n [sz clo w] [sz clo l]
 set clhx [halfw cl_p]
 set xcl [expr {$edge - $clhx}]
 set xgt [expr {$xcl + $clhx - 3}]
-hwire m3 -$xgt $xc(nb) $ygp 0.5
-hwire m3 $xc(pb) $xgt $ygn 0.5
-foreach side {-1 1} yb [list $ygp $ygn] {
-    stack [expr {$side * $xgt}] $yb 3 5
+set xcross 0.5
+hwire m3 -$xgt $xcross $ylolow 0.5
+vwire m3 $xcross [expr {$ylolow - 0.25}] [expr {$ylohigh + 0.25}] 0.5
+hwire m3 $xcross $xgt $ylohigh 0.5
+hwire m3 -$xgt [expr {$xcross - 1.1}] $ylohigh 0.5
+hwire m3 [expr {$xcross + 1.1}] $xgt $ylolow 0.5
+foreach x [list [expr {$xcross - 1.1}] [expr {$xcross + 1.1}]] y [list $ylohigh $ylolow] {
+    square via2 $x $y 0.3
+}
+vwire m2 [expr {$xcross - 1.1}] [expr {$ylolow - 0.15}] [expr {$ylohigh + 0.15}] 0.3
+hwire m2 [expr {$xcross - 1.25}] [expr {$xcross + 1.25}] $ylolow 0.3
+foreach side {-1 1} {
+    stack [expr {$side * $xgt}] $ylolow 3 5
 }
 
-# OUTA on Metal5 between the end cells, OUTB on Metal4 between the middle ones
-hwire m5 $xc(pa) $xc(na) $yoa 1.0
-hwire m4 $xc(pb) $xc(nb) $yob 1.0
-
-# OUTA to cf_a and the left edge, OUTB to cf_b and the right edge, on TopMetal1
-stack $xc(pa) $yoa 5 6
-hwire m6 -$edge $xc(pa) $yoa 1.7
+# OUTA to cf_a and the left edge, OUTB to cf_b and the right edge, on
+# TopMetal1. The buses along the row are drawn with the bleeds.
+stack $xfirst $yoa 5 6
+hwire m6 -$edge $xfirst $yoa 1.7
 vwire m6 -$xcf $ycf [expr {$yoa + 0.85}] 1.7
-stack $xc(nb) $yob 4 6
-hwire m6 $xc(nb) $edge $yob 1.7
+stack $xlast $yob 4 6
+hwire m6 $xlast $edge $yob 1.7
 vwire m6 $xcf $ycf [expr {$yob + 0.85}] 1.7
 
 # ----------------------------------------------------------------------------
@@ -396,16 +529,16 @@ set blhy [halfh probe_bl]
 rppd rl_p [sz rglo w] [sz rglo l]
 rppd rl_n [sz rglo w] [sz rglo l]
 set xrl [expr {$blhx + 5}]
-set yrl [expr {$ygn + 1.5 - [lindex $::pins(rl_p,R2) 1]}]
+set yrl [expr {$ylohigh + 1.5 - [lindex $::pins(rl_p,R2) 1]}]
 place rl_p -$xrl $yrl
 place rl_n $xrl $yrl
 set yvglo [expr {[piny rl_p R1] + 1.2}]
 hwire m2 -$edge $xrl $yvglo 0.5
-foreach side {-1 1} name {rl_p rl_n} yb [list $ygp $ygn] {
+foreach side {-1 1} name {rl_p rl_n} {
     set xs [expr {$side * $xrl}]
     vwire m2 $xs [piny $name R1] $yvglo 0.3
-    vwire m2 $xs $yb [piny $name R2] 0.3
-    square via2 $xs $yb 0.3
+    vwire m2 $xs $ylolow [piny $name R2] 0.3
+    square via2 $xs $ylolow 0.3
 }
 
 # ----------------------------------------------------------------------------
@@ -423,11 +556,11 @@ tie bl_b
 # bleed a, OUTB on the left to bleed b
 set xbias [expr {$blhx - 5}]
 set xrise [expr {$xbias - 4}]
-hwire m4 -$xrise $xc(pb) $yob 1.0
+hwire m4 -$xrise $xlast $yob 1.0
 foreach name {bl_a bl_b} {
     square via3 $xbias [zmid $name s] 0.3
 }
-hwire m5 $xc(na) $xrise $yoa 1.0
+hwire m5 $xfirst $xrise $yoa 1.0
 stack $xrise $yoa 4 5
 square via3 $xrise [zmid bl_a d] 0.3
 square via3 -$xrise [zmid bl_b d] 0.3
@@ -667,9 +800,9 @@ square via2 $xvglo $ytrack(vglo) 0.3
 set ycl [expr {$ytrack(vbp) + 1.5 + $clhx}]
 place cl_p -$xcl $ycl
 place cl_n $xcl $ycl
-foreach side {-1 1} yb [list $ygp $ygn] {
+foreach side {-1 1} {
     set xs [expr {$side * $xgt}]
-    rect m5 [expr {$xs - 1}] [expr {$yb - 0.6}] [expr {$xs + 1}] [expr {$ycl - $clhx + 0.5}]
+    rect m5 [expr {$xs - 1}] [expr {$ylolow - 0.6}] [expr {$xs + 1}] [expr {$ycl - $clhx + 0.5}]
 }
 
 rppd rt_lo [sz rtlo w] [sz rtlo l]
