@@ -293,12 +293,12 @@ set xshield [expr {max(-$xbus1, $xbus2) + 1.0}]
 foreach cell [concat VSSA $cells VSSA] k [lsearch -all [concat VSSA $cells VSSA] *] {
     set y [expr {$ygap1 + ($k + 0.5) * $buspitch}]
     if {$cell eq "VSSA"} {
-        hwire m4 [expr {-$xshield - 0.25}] [expr {$xshield + 0.25}] $y 0.5
+        hwire m4 [expr {-$xshield - 0.15}] [expr {$xshield + 0.15}] $y 0.3
         set ydrainshield $y
         continue
     }
     set ydrain($cell) $y
-    hwire m4 $xbus1 $xbus2 $y 0.5
+    hwire m4 $xbus1 $xbus2 $y 0.3
     foreach half $halfnames($cell) { square via3 $xc($half) $y 0.3 }
 }
 foreach side {-1 1} {
@@ -372,7 +372,7 @@ foreach cell $cells i [lsearch -all $cells *] {
     if {$cell ne "pa"} { cmim cc_$cell [sz crf w] [sz crf l] }
     place cc_$cell $xcap($cell) $ccy
     rppd rb_$cell [sz rbias w] [sz rbias l]
-    set ygrf($cell) [expr {$captop + 3.5 + $i * 1.0}]
+    set ygrf($cell) [expr {$captop + 3.5 + $i * 1.2}]
 }
 set rbhy [halfh rb_pa]
 set yrb [expr {$ccy - $cchx - 2.5 - $rbhy}]
@@ -384,17 +384,17 @@ set xgrf 0
 foreach cell $cells { set xgrf [expr {max($xgrf, abs($xcap($cell)) + 0.5)}] }
 set xgrf [expr {max($xgrf, abs($xfirst) + 0.5, abs($xlast) + 0.5)}]
 set xframe [expr {$xgrf + 0.8}]
-set yframe1 [expr {$ygrf([lindex $cells 0]) - 1.0}]
-set yframe2 [expr {$ygrf([lindex $cells end]) + 1.0}]
+set yframe1 [expr {$ygrf([lindex $cells 0]) - 1.2}]
+set yframe2 [expr {$ygrf([lindex $cells end]) + 1.2}]
 foreach y [list $yframe1 $yframe2] {
-    hwire m3 [expr {-$xframe - 0.25}] [expr {$xframe + 0.25}] $y 0.5
+    hwire m3 [expr {-$xframe - 0.15}] [expr {$xframe + 0.15}] $y 0.3
 }
 foreach side {-1 1} {
     vwire m3 [expr {$side * $xframe}] [expr {$yframe1 - 0.25}] $vssy 0.5
 }
 foreach cell $cells {
     place rb_$cell $xcap($cell) $yrb
-    hwire m3 -$xgrf $xgrf $ygrf($cell) 0.5
+    hwire m3 -$xgrf $xgrf $ygrf($cell) 0.3
 
     foreach half $halfnames($cell) {
         vwire m2 $xc($half) $ygrf($cell) [expr {$::gatey(rf_$half) + 0.15}] 0.3
