@@ -297,7 +297,6 @@ foreach cell [concat VSSA $cells VSSA] k [lsearch -all [concat VSSA $cells VSSA]
         set ydrainshield $y
         continue
     }
-    set ydrain($cell) $y
     hwire m4 $xbus1 $xbus2 $y 0.3
     foreach half $halfnames($cell) { square via3 $xc($half) $y 0.3 }
 }
