@@ -9,14 +9,16 @@
 set size {
     rf      {w 48    l 0.45  ng 6}
     lo      {w 192   l 0.45  ng 24}
-    bleed   {w 800   l 1     ng 80}
+    bleed   {w 320   l 1     ng 32}
+    fixed   {w 340   l 1     ng 34}
     cbp     {w 10    l 2     ng 1}
     cbn     {w 20    l 2     ng 2}
-    ctail   {w 4     l 2     ng 1}
+    ctail   {w 2     l 2     ng 1}
     pair    {w 10    l 1     ng 1}
     mirror  {w 2     l 1     ng 1}
-    load    {w 2     l 112}
+    load    {w 2     l 128.6}
     sense   {w 0.5   l 154}
+    degen   {w 0.5   l 60}
     rbias   {w 4     l 4}
     rtrf    {w 2     l 3.94}
     rglo    {w 1     l 4}
@@ -117,17 +119,63 @@ proc halfh {name} { expr {[lindex $::bbox($name) 3]} }
 proc ringy {name} { expr {-[lindex $::pins($name,B) 1]} }
 proc ringx {name} { expr {[halfw $name] - [halfh $name] + [ringy $name]} }
 
-# rppd cells get no EXTBlock from Magic's GDS output, so it is added as a
-# mask hint over the poly and its 0.18 um enclosure.
-proc rppd {name w l {nx 1}} {
-    device $name rppd [list w $w l $l nx $nx bar 0 guard 1]
+# Poly resistor cells get no EXTBlock from Magic's GDS output, so it is
+# added as a mask hint over the poly and its 0.18 um enclosure. Their nSD is
+# dropped as well and takes no mask hint, so an rhigh gets a marker cell of
+# nSD over the same area, kept as read-only GDS (see gds_box).
+proc resistor {kind name w l {nx 1}} {
+    device $name $kind [list w $w l $l nx $nx bar 0 guard 1]
     set end [expr {$nx == 1 ? "R1" : "R1_0"}]
     load $name
     set x [expr {abs([lindex $::pins($name,$end) 0]) + $w / 2.0 + 0.18}]
     set y [expr {[lindex $::pins($name,$end) 1] + 0.33}]
     property MASKHINTS_EXTBLOCK "-$x -$y $x $y"
     load mix_core
+    if {$kind eq "rhigh"} { gds_box ${name}_nsd 7 0 -$x -$y $x $y }
 }
+
+# One GDS cell holding one box, written to a file and read back read-only, so
+# that Magic copies it into its output untouched. Units are those of Magic's
+# own output (1 nm database unit).
+proc gds_box {name layer datatype x1 y1 x2 y2} {
+    set file [file join [file dirname $::out] $name.gds]
+    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    set xy {}
+    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+        lappend xy [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+    }
+    set data [gds_record 0x00 0x02 [binary format S 600]]
+    append data [gds_record 0x01 0x02 $stamp]
+    append data [gds_record 0x02 0x06 [gds_string $name]]
+    append data [gds_record 0x03 0x05 [binary format W2 {0x3E4189374BC6A7F0 0x3944B82FA09B5A54}]]
+    append data [gds_record 0x05 0x02 $stamp]
+    append data [gds_record 0x06 0x06 [gds_string $name]]
+    append data [gds_record 0x08 0x00 ""]
+    append data [gds_record 0x0D 0x02 [binary format S $layer]]
+    append data [gds_record 0x0E 0x02 [binary format S $datatype]]
+    append data [gds_record 0x10 0x03 [binary format I10 $xy]]
+    append data [gds_record 0x11 0x00 ""]
+    append data [gds_record 0x07 0x00 ""]
+    append data [gds_record 0x04 0x00 ""]
+    set channel [open $file wb]
+    puts -nonewline $channel $data
+    close $channel
+    gds readonly true
+    gds read $file
+    gds readonly false
+    load mix_core
+}
+
+proc gds_record {type datatype data} {
+    return [binary format Scc [expr {4 + [string length $data]}] $type $datatype]$data
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} { append text "\0" }
+    return $text
+}
+
+proc rppd {name w l {nx 1}} { resistor rppd $name $w $l $nx }
 
 proc cmim {name w l} { device $name cap_cmim [list w $w l $l] }
 
@@ -520,10 +568,18 @@ vwire m6 $xcf $ycf [expr {$yob + 0.85}] 1.7
 # LO bias resistors, VGLO
 # ----------------------------------------------------------------------------
 
-device probe_bl sg13_hv_pmos [list w [expr {[sz bleed w] / [sz bleed ng]}] \
-    l [sz bleed l] nf [sz bleed ng] topc 1 botc 1 guard 1]
-set blhx [halfw probe_bl]
-set blhy [halfh probe_bl]
+# Each output's bleeds share one row, the trim bleed on the left and the
+# fixed one on the right, with their drain and source straps joined. The
+# rows reach 4.5 um past the last cell half, so that their straps take the
+# OUTA and VDDA risers.
+foreach key {bleed fixed} {
+    device probe_$key sg13_hv_pmos [list w [expr {[sz $key w] / [sz $key ng]}] \
+        l [sz $key l] nf [sz $key ng] topc 1 botc 1 guard 1]
+}
+set blhx [expr {max([halfw probe_bleed] + [halfw probe_fixed] + 1.0, $xlast + 4.5)}]
+set blhy [expr {max([halfh probe_bleed], [halfh probe_fixed])}]
+set xtrim [expr {[halfw probe_bleed] - $blhx}]
+set xfixed [expr {$blhx - [halfw probe_fixed]}]
 
 rppd rl_p [sz rglo w] [sz rglo l]
 rppd rl_n [sz rglo w] [sz rglo l]
@@ -546,15 +602,22 @@ foreach side {-1 1} name {rl_p rl_n} {
 
 set yba [expr {$yvglo + 1.0 + $blhy}]
 set ybb [expr {$yba + 2 * $blhy + 1.0}]
-mos bl_a sg13_hv_pmos bleed 0 $yba top s
-mos bl_b sg13_hv_pmos bleed 0 $ybb top s
-tie bl_a
-tie bl_b
+foreach output {a b} y [list $yba $ybb] {
+    mos bl_$output sg13_hv_pmos bleed $xtrim $y top s
+    mos bf_$output sg13_hv_pmos fixed $xfixed $y top s
+    tie bl_$output
+    tie bf_$output
+    foreach part {d s} {
+        lassign $::zone(bl_$output,$part) y1 y2
+        rect m3 [lindex $::span(bl_$output) 1] $y1 [lindex $::span(bf_$output) 0] $y2
+    }
+}
 
 # VDDA riser on the right, outputs inside it: OUTA rises on the right to
-# bleed a, OUTB on the left to bleed b
-set xbias [expr {$blhx - 5}]
-set xrise [expr {$xbias - 4}]
+# bleed a, OUTB on the left to bleed b. OUTA's riser must clear the end of
+# the OUTB bus at the last half.
+set xrise [expr {$xlast + 1.5}]
+set xbias [expr {$xrise + 1.5}]
 hwire m4 -$xrise $xlast $yob 1.0
 foreach name {bl_a bl_b} {
     square via3 $xbias [zmid $name s] 0.3
@@ -564,12 +627,17 @@ stack $xrise $yoa 4 5
 square via3 $xrise [zmid bl_a d] 0.3
 square via3 -$xrise [zmid bl_b d] 0.3
 
-# bg: both gate straps joined beside the bleeds
+# bg on the left of the rows, VBL on the right, out to the east edge
 set xbg [expr {-$blhx - 1.0}]
-foreach name {bl_a bl_b} {
-    hwire m2 0.15 $xbg $::gatey($name) 0.3
+set xvbl [expr {$blhx + 1.0}]
+foreach output {a b} {
+    hwire m2 [expr {$xtrim + 0.15}] $xbg $::gatey(bl_$output) 0.3
+    hwire m2 [expr {$xfixed - 0.15}] $xvbl $::gatey(bf_$output) 0.3
 }
 vwire m2 $xbg [expr {$::gatey(bl_a) - 0.15}] [expr {$::gatey(bl_b) + 0.15}] 0.3
+vwire m2 $xvbl [expr {$::gatey(bf_a) - 0.15}] [expr {$::gatey(bf_b) + 0.15}] 0.3
+set yvbl $::gatey(bf_b)
+hwire m2 $xvbl $edge $yvbl 0.3
 
 # ----------------------------------------------------------------------------
 # OUTA-OUTB cap
@@ -684,25 +752,34 @@ foreach k {0 1} {
 # One row with every gate strap on top, at the same height, under a channel
 # of Metal3 tracks. Gates rise on Metal2, drains and sources on Metal4. The
 # VDDA track reaches the riser of the left dummy, across the sense array.
+# The row runs right to left from the last entry. The tails must stay
+# last, because the loop resistors stand over them.
 set amp {
     c3   {sg13_hv_pmos mirror}
     c4   {sg13_hv_pmos mirror}
     cb_p {sg13_hv_pmos cbp}
     cb_n {sg13_hv_nmos cbn}
-    ct   {sg13_hv_nmos ctail}
     c1   {sg13_hv_nmos pair}
     c2   {sg13_hv_nmos pair}
+    ct_a {sg13_hv_nmos ctail}
+    ct_b {sg13_hv_nmos ctail}
 }
 set taps {
-    c3   {g c1   d c1    s vdda}
-    c4   {g c1   d bg    s vdda}
-    cb_p {g vbp  d cbn   s vdda}
-    cb_n {g cbn  d cbn   s vssa}
-    ct   {g cbn  d ctail s vssa}
-    c1   {g cm   d c1    s ctail}
-    c2   {g vglo d bg    s ctail}
+    c3   {g c1   d c1      s vdda}
+    c4   {g c1   d bg      s vdda}
+    cb_p {g vbp  d cbn     s vdda}
+    cb_n {g cbn  d cbn     s vssa}
+    c1   {g cm   d c1      s ctail}
+    c2   {g vglo d bg      s ctail_b}
+    ct_a {g cbn  d ctail   s vssa}
+    ct_b {g cbn  d ctail_b s vssa}
 }
-set tracks {vssa vdda cbn ctail c1 bg cm vglo vbp}
+set tracks {vssa vdda cbn ctail ctail_b c1 bg cm vglo vbp}
+
+# resistors above the channel: kind, size, bottom and top net
+set loopres {
+    rd   {rhigh degen ctail ctail_b}
+}
 
 # row height from the tallest device below its gate strap
 set depth 0
@@ -735,7 +812,9 @@ foreach name [lreverse [dict keys $amp]] {
     cellname delete probe_$name
 }
 set xvglo [expr {$x - 1.0}]
-foreach name {c3 c4 cb_p cb_n ct} { tie $name }
+foreach name [dict keys $taps] {
+    if {[dict get $taps $name s] in {vdda vssa}} { tie $name }
+}
 
 # taps from every device to its tracks
 foreach name [dict keys $taps] {
@@ -752,6 +831,28 @@ foreach name [dict keys $taps] {
             square via3 $xp $ytrack($net) 0.3
         }
     }
+}
+
+# Loop resistors stand over the tails, whose gates stop below the tracks
+# that the resistors drop to. Each top end returns on Metal2 left of its body.
+set x [expr {$xbgup - 1.0}]
+foreach name [dict keys $loopres] {
+    lassign [dict get $loopres $name] kind key bottom top
+    resistor $kind $name [sz $key w] [sz $key l]
+    set x [expr {$x - [halfw $name]}]
+    set y [expr {$ytrack(vbp) + 1.5 - [lindex $::pins($name,R2) 1]}]
+    place $name $x $y
+    if {$kind eq "rhigh"} { place ${name}_nsd $x $y }
+    set xreturn [expr {$x - [halfw $name] - 0.8}]
+    set ytopend [piny $name R1]
+    vwire m2 $x $ytrack($bottom) [piny $name R2] 0.3
+    square via2 $x $ytrack($bottom) 0.3
+    hwire m2 $x $xreturn $ytopend 0.3
+    vwire m2 $xreturn $ytrack($top) $ytopend 0.3
+    square via2 $xreturn $ytrack($top) 0.3
+    lappend extent($bottom) $x
+    lappend extent($top) $xreturn
+    set x [expr {$xreturn - 1.0}]
 }
 
 # track ends: supply risers, drops and the VBP port
@@ -775,6 +876,7 @@ vwire m4 $xvss $vssy $ytrack(vssa) 0.3
 square via3 $xvss $ytrack(vssa) 0.3
 
 # bg rises from the gate strap of bleed b
+hwire m2 $xbgup $xtrim $::gatey(bl_b) 0.3
 vwire m2 $xbgup [expr {$::gatey(bl_b) - 0.15}] $ytrack(bg) 0.3
 square via2 $xbgup $ytrack(bg) 0.3
 
@@ -836,6 +938,7 @@ label_at LON  m6 $east $ycl
 label_at VGRF m2 $west $vgrfy
 label_at VGLO m2 $west $yvglo
 label_at VBP  m3 $west $ytrack(vbp)
+label_at VBL  m2 $east $yvbl
 label_at OUTA m6 $west $yoa
 label_at OUTB m6 $east $yob
 
@@ -844,7 +947,8 @@ label_at OUTB m6 $east $yob
 # ----------------------------------------------------------------------------
 
 cellname delete probe
-cellname delete probe_bl
+cellname delete probe_bleed
+cellname delete probe_fixed
 select top cell
 puts "mix_core: [box values]"
 gds write $out
