@@ -21,9 +21,9 @@ XMn  DET gn VSSA VSSA sg13_hv_nmos w=24u l=1u ng=2
 * load and RF roll-off
 * The load is rsil, whose +3100 ppm/K offsets part of the pair's mobility
 * loss when hot. With rppd the conversion rose 1.22 times at -20 C while the
-* core's need fell to 0.76 times. It is kept near 10 kohm because the
+* core's need fell to 0.76 times. It is kept at 10 kohm or below because the
 * amplifier's lead network loads DET, and 21 kohm cost 6 degrees of lead.
-XRd  VDDA DET VSSA rsil w=0.5u l=750u                   $ 10.5 kohm, 0.84 V drop, DET above 0.55 V at 1.6 V
+XRd  VDDA DET VSSA rsil w=0.5u l=386u                   $ 5.4 kohm, puts the trimmed code mid-range
 XCd  DET VSSA cap_cmim w=3.3u l=3.3u                    $ 16 fF, pole near 160 MHz with the drains
 
 * wire estimates

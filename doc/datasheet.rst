@@ -7,30 +7,39 @@ paua-mixer datasheet
 
 paua-mixer converts a 900 MHz input to a 15 MHz IF with an 885 MHz LO. Four
 dual-gate cells, each an RF device under an LO device, form a doubly
-balanced core with rsil loads of 2.4 kohm. The RF devices (w=48u, l=0.45u)
-carry about 1 mA at the LO peak, near 21 uA/um, well above their gm3 null.
-The LO devices are four times wider and their gate bias VGLO comes from a
-replica with an rsil drop, which keeps the RF drains about 0.2 V above
-saturation at the LO peak. PMOS bleeds carry most of the core's DC, and a
-common-mode loop sets their gates so that the outputs sit at VGLO at every
-corner, which leaves the loads to set the gain.
+balanced core with rsil loads of 2.7 kohm. The RF devices (w=48u, l=0.45u)
+run near 12 uA/um averaged over an LO period. Their gate bias VREF comes
+from a replica fed by the sum of a constant-gm current and a
+specific-current reference (a beta multiplier with a MOS resistor), whose
+corner trends oppose, so the RF devices' density holds within about 12 %
+over the corners instead of moving 0.8 to 1.4 times. The LO devices are four
+times wider, and their gate bias VGLO comes from a replica on the same sum
+with an rppd drop, which keeps the RF drains 0.21 to 0.29 V above
+saturation at the LO peak. PMOS bleeds carry most of the core's DC: a fixed
+pair mirrors VBL, taken from the same reference as the RF devices, and a
+trim pair is driven by a common-mode loop that holds the outputs at VGLO.
+The loop is degenerated to cross unity near 2 to 4 MHz, so the outputs'
+common mode at the 10 MHz tone spacing is set by the loads and holds its
+phase within 6 degrees over the corners.
 
 A square-law detector (an NMOS pair in strong inversion, MIM-coupled to the
 RF pins, with an rsil load) recovers the 10 MHz beat of the two tones. The
 injection amplifier couples DET in through a 6 pF MIM capacitor, adds lead
 through an rppd and MIM network, and drives VGRF, the common gate bias of
-the four RF devices, with a gain from 0.075 to 0.29 set by the GAIN[3:0]
-code in steps near 0.8 dB. The gate bias then follows the envelope, and the
-cross product cancels the third-order products at 5 and 35 MHz. PMOS source
-followers in their own wells drive the IF pins. A beta-multiplier bias with
-an rsil resistor feeds every block, so gm of matched devices goes as 1/R
-and tracks the rsil loads.
+the four RF devices, with a gain set by the GAIN[3:0] code in steps near
+0.8 dB. Its feedback resistor is rsil and its series input resistor rhigh,
+so the path gain rises about 1.4 times from -20 to 85 C, as the core's need
+for injection does. The gate bias then follows the envelope, and the cross
+product cancels the third-order products at 5 and 35 MHz. PMOS source
+followers in their own wells drive the IF pins.
 
 The core is drawn by layout/mix_core.tcl with the kit's Magic generators.
-The four cells sit in a common-centroid row (pa pb nb na), the 14 load
-segments form one rsil array with a dummy at each end, and the RF gate
-network lies between the cells and the VGRF pin. Every row of the whole
-mixer is simulated with the core extracted for capacitance.
+Each RF and LO device is split in two halves, placed in one row in the
+mirrored order pa pb nb na na nb pb pa, so that the devices grouped by
+output, by LO phase and by RF phase share one centroid, which the script
+prints. The 14 load segments form one rsil array with a dummy at each end,
+and the RF gate network lies between the cells and the VGRF pin. Every row
+of the whole mixer is simulated with the core extracted for capacitance.
 
 .. image:: mix_core_layout.png
 
