@@ -80,10 +80,11 @@ XSTAP     sig_ac  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ as X
 * ---------------------------------------------------------------------------
 * Lead network
 * ---------------------------------------------------------------------------
-* Ra with Ca puts a zero near 35 MHz. The lead it gives at 10 MHz offsets
-* most of the loop's lag, so the path sits near -4 degrees.
+* Ra with Ca puts a zero near 23 MHz. Its lead at 10 MHz offsets the loop's
+* and the detector's lag, and is set so that both IMD3 products at typical
+* see the same angle of delivered against needed injection.
 XRa       sig_in  lead    VSSA   rppd w=0.5u l=97.04u                 $ 50 kohm, narrow for low parasitic C
-XCa       sig_in  lead    cap_cmim w=8.56u l=8.56u                    $ 110 fF, zero near 29 MHz
+XCa       sig_in  lead    cap_cmim w=9.66u l=9.66u                    $ 140 fF, zero near 23 MHz
 XRb       lead    leg_com VSSA   rhigh w=0.5u l=3.1u                  $ 8.5 kohm
 
 * ---------------------------------------------------------------------------
