@@ -111,13 +111,13 @@ destroy all
 * ---------------------------------------------------------------------------
 * Core conversion, single tone, LO running
 * ---------------------------------------------------------------------------
-* OUTA and OUTB settle within a few IF periods of the LO start. The post
-* script takes the last of three IF periods and checks it against the one
-* before.
+* The common-mode loop crosses unity near 2 to 4 MHz, so OUTA and OUTB take
+* about 0.4 us to settle after the LO starts. The post script takes the last
+* of nine IF periods and checks it against the one before.
 alter ihold_p dc = 0
 alter ihold_n dc = 0
 save v(xdut.outa) v(xdut.outb)
-tran 25p 200n 0 25p
+tran 25p 600n 0 25p
 write noise_tran.raw v(xdut.outa) v(xdut.outb)
 .endc
 .end

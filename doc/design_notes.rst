@@ -618,6 +618,490 @@ or less and the amplifier's phase margin 55.3 degrees at ff, -20 C, low-R
 1.08 V reached every mode. The balance at typical process gave 9.8 dB
 predicted at -20 C and 8.2 dB at 85 C, and -3.1 dB at ff, -20 C.
 
+3.12 Tracking over corners, fourth attempt
+------------------------------------------
+
+The fourth attempt holds the RF devices' density by their bias, moves the
+common-mode loop's unity gain below the 10 MHz tone spacing, gives the
+injection path a temperature law, and redraws the core in the mirrored
+order. Every step was judged on the core block run (benches/model/core.py
+through signoff sim, schematic core, 25 Dec), which prints each product's
+need at VGRF, the RF devices' mean density over whole LO periods, the drain
+margin at the LO peak and the IF tone, before the model bench was run at
+every point. Needs are in mV at degrees, the lower product first.
+
+The third design gave the following needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Need, 5 MHz
+     - Need, 35 MHz
+     - Density (uA/um)
+     - Margin (V)
+     - Tone (mV)
+   * - tt_1v80_27C
+     - 0.413 at 3
+     - 0.422 at -20
+     - 11.5
+     - 0.21
+     - 118
+   * - tt, 1.8 V, -20 C
+     - 0.313 at 2
+     - 0.321 at -19
+     - 11.8
+     - 0.24
+     - 119
+   * - ss_1v60_m20C
+     - 1.331 at -39
+     - 1.145 at -53
+     - 16.5
+     - 0.20
+     - 94
+   * - ss_1v60_85C
+     - 1.046 at -43
+     - 0.978 at -51
+     - 15.6
+     - 0.15
+     - 83
+   * - ff_2v00_85C
+     - 0.525 at 14
+     - 0.617 at -23
+     - 8.75
+     - 0.20
+     - 129
+   * - ff, 2.0 V, -20 C, high-R
+     - 0.228 at 9
+     - 0.260 at -19
+     - 8.95
+     - 0.26
+     - 136
+
+The diagnosis of review R23 was repeated on that design in scratch copies
+of the core block run, never committed. The held VGRF was moved per point so
+that the density sat near typical (80 mV lower at both ss corners, 40 mV
+higher at ff, -20 C, 65 mV higher at ff_2v00_85C), once as drawn and once
+with an ideal common-mode clamp of 100 ohm above 1.6 MHz at OUTA and OUTB.
+The table gives each need relative to typical, magnitude and angle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Density held
+     - Density held, clamp
+   * - ss_1v60_m20C
+     - 0.79 at -20, 0.73 at -20
+     - 0.89 at -3, 0.89 at -5
+   * - ss_1v60_85C
+     - 1.35 at -30, 1.20 at -24
+     - 2.23 at 1, 2.28 at -6
+   * - ff_2v00_85C
+     - 4.1 at 25, 5.0 at -27
+     - 3.5 at 10, 3.2 at -13
+   * - tt, 1.8 V, -20 C
+     - 0.88 at -1, 0.88 at 1
+     - 0.77 at -1, 0.76 at 1
+   * - ff, 2.0 V, -20 C, high-R
+     - 1.19 at 5, 1.24 at 4
+     - 1.10 at -1, 1.10 at 4
+
+The slow corners' 20 to 30 degrees of rotation and the clamp's return to
+within 6 degrees were reproduced, and the clamp doubled the hot slow
+corner's need. A new point is ff_2v00_85C, where moving the gate to hold
+the density cost drain margin (0.14 V) and raised the need 3.5 to 5 times,
+so the LO bias must follow the RF bias.
+
+Bias. A specific-current reference was added to bias_cgm: a beta multiplier
+whose resistor is an NMOS in triode with its gate on a diode of the same
+current, so its current goes as mu Cox UT^2 and no resistor corner enters.
+It moves opposite to the constant-gm current over the corners, and the VREF
+replica takes the sum of both (scratch runs of the references with ideal
+loads, relative to tt_1v80_27C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - tt, -20 C
+     - ss_1v60_m20C
+     - ss_1v60_85C
+     - ff_2v00_85C
+     - ff, -20 C
+   * - Constant gm
+     - 1.136
+     - 1.466
+     - 1.175
+     - 0.717
+     - 0.906
+   * - Specific current
+     - 0.866
+     - 0.700
+     - 0.964
+     - 1.274
+     - 1.075
+   * - Sum, as built
+     - 1.015
+     - 1.123
+     - 1.080
+     - 0.967
+     - 0.982
+
+A weak-inversion beta multiplier on rsil was rejected, because its resistor
+corners push the same way as the constant-gm current (1.21 at
+ss_1v60_m20C). The replica runs near its zero-TC density under an rppd
+drop, because the RF devices' mean density at a fixed gate voltage rises
+with temperature. VGLO first stayed on the constant-gm current, and
+ff_2v00_85C then needed 2.6 and 3.4 mV with 0.13 V of drain margin. An rsil
+drop on the held current moved the LO conduction angle with the resistor and
+the density 0.87 to 1.23 times, so VGLO now takes the same sum with an rppd
+drop, about 50 mV higher than before. Fixed PMOS bleeds mirror VBL, taken
+from the same sum, and carry 44 to 53 % of each output's current; the loop
+trims the rest with bleeds of 320 um, and the loads grew to 2.7 kohm to
+keep the gain at the slow corners (gain bench: 10.80, 8.16, 7.59 and
+12.21 dB at the four corners on the schematic against 10.53, 8.50, 7.48 and
+11.25 dB). Start-up at ss_1v60_m20C grew from 3.35 to 4.55 us with the
+second reference.
+
+Common mode at 10 MHz. A bench of the outputs' common-mode impedance
+(benches/block/core_cm.sp, LO switching, small test currents read by a
+window fit) gave, for the loop of the third design, 650 to 1630 ohm at 23
+to 46 degrees at 10 MHz, with the loop crossing unity at 8 to 16 MHz. The
+loop pair is now degenerated by 160 kohm of rhigh between split tails, so it
+crosses unity at 2.1 to 3.6 MHz with 110 to 122 degrees of margin, and the
+impedance at 10 MHz holds its phase within 0 to 6 degrees at every corner. A
+loop near 0.5 MHz (400 kohm and 8 pF on the bleeds' gates) had not settled
+within the core run's first window after the LO started (OUTA 47 to
+102 mV high), and a common-mode-only capacitance cannot be made of passive
+parts, because any capacitor on the outputs loads the differential IF as
+much. Differential gain did not move (within 0.01 dB).
+
+With the new bias and the new loop together, the core block run gave the
+following needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Need, 5 MHz
+     - Need, 35 MHz
+     - Density (uA/um)
+     - Margin (V)
+     - Tone (mV)
+   * - tt_1v80_27C
+     - 0.287 at 8
+     - 0.297 at -20
+     - 12.3
+     - 0.25
+     - 122
+   * - tt, 1.8 V, -20 C
+     - 0.202 at 9
+     - 0.207 at -18
+     - 12.6
+     - 0.28
+     - 123
+   * - ss_1v60_m20C
+     - 0.510 at -5
+     - 0.507 at -19
+     - 13.1
+     - 0.26
+     - 90
+   * - ss_1v60_85C
+     - 0.560 at -9
+     - 0.567 at -19
+     - 12.2
+     - 0.21
+     - 84
+   * - ff_2v00_85C
+     - 0.521 at 15
+     - 0.573 at -29
+     - 12.8
+     - 0.24
+     - 144
+   * - ff, 2.0 V, -20 C, high-R
+     - 0.238 at 16
+     - 0.251 at -21
+     - 13.7
+     - 0.29
+     - 155
+
+The density now holds within 0.99 to 1.12 times typical and the 35 MHz
+product's angle within 2 degrees of typical except at ff_2v00_85C
+(-9 degrees), but the 5 MHz product still turns by -13 to -17 degrees at
+the slow corners and +7 degrees at the ff corners, and the magnitude spreads
+0.70 to 1.95 times typical. The higher VGLO lowered the typical need from
+0.41 to 0.29 mV, so every other point reads larger against it.
+
+The spread follows the supply and the temperature rather than the density.
+Runs of the same core at one point each, with one thing moved (scratch
+copies where a bench element was changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point and change
+     - Need, 5 MHz
+     - Density (uA/um)
+   * - tt, 1.8 V, 27 C
+     - 0.287
+     - 12.3
+   * - tt, 1.6 V, 27 C
+     - 0.503
+     - 11.3
+   * - tt, 1.6 V, VGRF 15 mV higher
+     - 0.646
+     - 12.1
+   * - tt, 1.8 V, 85 C
+     - 0.381
+     - 11.9
+   * - ss, 1.8 V, -20 C
+     - 0.224
+     - 14.4
+   * - ss, 1.8 V, -20 C, VGRF 15 mV lower
+     - 0.171
+     - 13.4
+   * - tt, 1.6 V, fixed bleeds ideal 0.6 mA sources
+     - 0.315
+     - 11.3
+   * - tt, 1.8 V, fixed bleeds ideal 0.6 mA sources
+     - 0.244
+     - 12.3
+   * - tt, 1.6 V, fixed bleeds twice as wide
+     - 0.417
+     - 11.3
+   * - tt, 1.6 V, fixed bleeds twice as long
+     - 0.422
+     - 11.3
+
+Between 1.8 and 1.6 V the need grows 1.75 times at typical process and
+2.3 times at ss, -20 C, and moving the density back does not undo it. With
+ideal current sources in place of the fixed bleeds the growth falls to 1.29
+times, so most of the supply term is the bleeds' own nonlinearity at
+0.5 V of source-drain voltage, which the IF swing modulates; the remainder
+is likely the trim bleeds, which were not replaced. This is the mechanism
+that section 1.8 left open (-54 dBc of core IMD3 after the bleeds were
+added). Wider or longer fixed bleeds removed about a third of it at
+typical but made ss_1v60_85C worse (0.60 against 0.56 mV), so they were not
+kept. The temperature term is separate: at typical the need is 0.20, 0.29
+and 0.38 mV at -20, 27 and 85 C.
+
+Path and detector. The detector alone is flat within 0.75 to 1.23 times
+over the points, so the injection amplifier's feedback resistor became
+rsil and its series input resistor rhigh, which makes the path gain rise
+with temperature (injpath, code 2, relative to typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - All rppd
+     - Rf rsil, Rb rhigh
+   * - tt, 1.8 V, -20 C
+     - 1.00
+     - 0.87
+   * - ss_1v60_m20C
+     - 0.98
+     - 0.85
+   * - ss_1v60_85C
+     - 0.98
+     - 1.12
+   * - ff_2v00_85C
+     - 1.01
+     - 1.18
+   * - ff, 2.0 V, -20 C, high-R
+     - 1.02
+     - 0.90
+
+The largest code step at ff_2v00_85C grew from 1.01 to 1.12 dB, because
+the ladder's ratio to Rf now moves with temperature. The detector's load
+fell from 10.5 to 5.4 kohm, which takes 4.6 dB off its conversion so that
+the trimmed code stays near the middle of the range with the smaller
+typical need, and takes 4 to 6 degrees of lag off the detector.
+
+The lead capacitor then grew from 110 to 140 fF, so that both products see
+the same angle at typical, and code 6 was trimmed at tt_1v80_27C (two-tone
+case on the extracted core: 12.55, 13.57 and 12.56 dB at codes 5, 6 and 7;
+with 110 fF the best was 11.82 dB at code 6, because the 5 MHz product was
+turned 8 degrees more than the 35 MHz one). The balance table below is the
+model bench's, from its block runs on the extracted core at the trimmed
+code (make signoff of commit 1bda9c8 for the CI corners, signoff sim of the
+model bench for the crossings, 25 Dec); the two-tone column is the
+transistors' suppression in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Need, 5 MHz
+     - Need, 35 MHz
+     - r, 5 MHz
+     - r, 35 MHz
+     - Predicted (dB)
+     - Two-tone (dB)
+     - Margin (V)
+   * - tt_1v80_27C
+     - 0.267 at 6
+     - 0.279 at -21
+     - 1.06 at 12
+     - 1.02 at 14
+     - 11.9
+     - 13.6
+     - 0.24
+   * - tt, 1.8 V, -20 C
+     - 0.188 at 8
+     - 0.196 at -20
+     - 1.35 at 11
+     - 1.30 at 16
+     - 7.2
+     - 10.1
+     - 0.27
+   * - ss_1v60_m20C
+     - 0.436 at -9
+     - 0.434 at -22
+     - 0.43 at -5
+     - 0.44 at 19
+     - 4.4
+     - 4.6
+     - 0.26
+   * - ss_1v60_85C
+     - 0.478 at -13
+     - 0.482 at -22
+     - 0.47 at -5
+     - 0.46 at 13
+     - 5.1
+     - 5.2
+     - 0.20
+   * - ff_2v00_85C
+     - 0.498 at 14
+     - 0.565 at -31
+     - 0.80 at 26
+     - 0.70 at 19
+     - 7.1
+     - 7.0
+     - 0.23
+   * - ff, 2.0 V, -20 C, high-R
+     - 0.221 at 14
+     - 0.241 at -22
+     - 1.51 at 18
+     - 1.38 at 18
+     - 3.9
+     - 5.9
+     - 0.28
+
+Every point gained over the third design (1.6, 2.0, 6.4, 7.4 and -3.4 dB at
+the slow corners, ff_2v00_85C and both crossings), and the typical process
+at -20 C now meets 8 dB. The 35 MHz product's angle holds within 4 degrees
+of typical at every point, and the 5 MHz product's turns by -18 degrees at
+both slow corners and by +13 degrees at ff_2v00_85C. The magnitude does not
+hold:
+the need at both ss corners is 1.6 to 1.8 times typical, which the bleeds'
+supply term explains, while the delivered injection there is 0.67 to 0.79
+times typical, and at both cold points the need falls to 0.70 to 0.83 times
+while the delivered injection holds 0.90 to 1.17 times. imd3_supp and
+imd3_supp_ff_cold_high_r therefore stand in signoff/pending after the fourth
+attempt. A fifth attempt would give the bleeds headroom at 1.6 V (a cascode,
+or an output common mode below VGLO) before the detector is matched again.
+
+3.13 Amplifier phase margin at the fast cold crossing
+-----------------------------------------------------
+
+The injection amplifier had 55.3 degrees of phase margin at ff, 2.0 V,
+-20 C with low-R resistors (section 3.11), where the constant-gm current is
+highest and its loop crosses unity near 88 MHz. A sweep of the Miller
+capacitor and the zero resistor in scratch copies (stab over the four CI
+corners and the three crossings of section 3.11, schematic, 25 Dec) gave the
+following worst margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miller capacitor, zero resistor
+     - ff, -20 C, low-R (degrees)
+     - Other points, worst (degrees)
+   * - 2.2 pF, 2.6 kohm (third design)
+     - 55.4
+     - 64.3
+   * - 2.2 pF, 2.0 kohm
+     - 57.6
+     - 62.1
+   * - 2.6 pF, 2.6 kohm
+     - 58.9
+     - 68.9
+   * - 2.6 pF, 1.5 kohm
+     - 60.0
+     - 61.2
+   * - 2.6 pF, 2.0 kohm
+     - 63.4
+     - 67.9
+   * - 3.0 pF, 2.0 kohm
+     - 67.8
+     - 72.8
+   * - 2.2 pF, 3.5 kohm
+     - 44.4
+     - 55.1
+
+A larger zero resistor lowers the margin here, because it moves the zero
+above the crossing. 2.6 pF with 2.0 kohm was kept, since 3.0 pF added
+another 2 degrees of lag at 10 MHz. It costs about 2 degrees of path phase
+at every corner (injpath, code 0).
+With the rsil feedback resistor of section 3.12 the margins are 61.0 degrees
+at ff, -20 C, low-R and 62.7 to 67.2 degrees at the other points (stab,
+25 Dec).
+
+3.14 Crossings on the fourth design
+-----------------------------------
+
+The crossings of section 3.11 were run again on the fourth design with the
+trimmed code 6 and the extracted core (signoff sim of a scratch
+configuration with these corners, 25 Dec). The table gives each bench's
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.6 V, 85 C, high-R
+     - ff, 2.0 V, -20 C, low-R
+     - ff, 1.6 V, 85 C
+   * - Two-tone suppression (dB)
+     - 6.00
+     - 12.33
+     - 6.14
+   * - Two-tone gain (dB)
+     - 9.91
+     - 9.55
+     - 11.02
+   * - Single-tone gain (dB)
+     - 10.64
+     - 9.66
+     - 11.72
+   * - Detector step (dB)
+     - 20.78
+     - 19.77
+     - 20.10
+   * - Amplifier phase margin (degrees)
+     - 66.5
+     - 61.7
+     - 64.4
+   * - Start-up (us)
+     - 2.90
+     - 3.95
+     - 2.85
+   * - Supply current (mA)
+     - 3.59
+     - 6.92
+     - 3.87
+
+The amplifier now has 61.7 degrees at ff, -20 C, low-R (section 3.13), and
+the detector-monitor settle extrapolates at every point. Both 1.6 V hot
+points miss 8 dB of suppression, as the ss corners do, because the bleeds'
+supply term raises the need there (section 3.12), so they stay with
+imd3_supp in signoff/pending. The supply current at ff, 2.0 V, -20 C, low-R
+is above 6 mA, where the constant-gm share of every block's bias is
+largest; the specification sets the current at typical only (4.80 mA). The
+level shifters were not run again, because tmux did not change.
+
 4. Model and logic
 ==================
 

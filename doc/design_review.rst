@@ -289,15 +289,27 @@ sim, 24 Dec) unless a CI run is named.
      - medium
      - Each RF and LO device split in two halves in the mirrored order
        pa pb nb na na nb pb pa.
-     - Not yet covered: the core is not redrawn.
+     - layout/mix_core.tcl computes each grouping's centroid from the
+       placed halves and stops before writing the GDS if any two differ by
+       more than 5 nm (make layout prints them; every grouping sits at
+       (0, 0) for the RF devices and (0, 13.1) um for the LO devices), and
+       lo_leak on the redrawn core. The lo_leak bench draws mismatch per
+       merged device and simulates no gradient, so it cannot show the
+       gradient that the order cancels.
    * - R23
      - The core's need spreads thirteen times over the corners and a 10 MHz
        common-mode term at the outputs turns it at the slow corners.
      - high
-     - A fourth tracking attempt that holds the RF devices' density and
-       the outputs' common mode at 10 MHz.
-     - Not yet covered: imd3_supp and both crossing rows stand in
-       signoff/pending.
+     - A fourth tracking attempt (design notes 3.12): the RF bias from the
+       sum of a constant-gm and a specific-current reference, which holds
+       the density within 0.99 to 1.12 times typical, and a degenerated
+       common-mode loop that crosses unity near 2 to 4 MHz, which holds
+       the outputs' common-mode impedance at 10 MHz within 6 degrees.
+     - The core block run at the four CI corners and both crossings, the
+       model bench's balance rows at every corner, and imd3_supp. The need
+       still spreads 0.70 to 1.95 times typical, mostly with the supply
+       (the bleeds at 1.6 V) and the temperature, so imd3_supp stands in
+       signoff/pending with the fourth attempt's figures.
    * - R24
      - The model's level law was assumed, flat at 11.8 dB from -35 to
        -15 dBm, while the transistors gave 7.6 to 13.7 dB.
@@ -323,16 +335,21 @@ sim, 24 Dec) unless a CI run is named.
        dropped.
      - The ratio of delivered to needed injection that the model bench
        prints from its block runs at every corner (balance_ratio,
-       balance_phase, balance_pred) and make balance at the crossings. The
-       fix is not built yet.
+       balance_phase, balance_pred). Built in part: the path gain now rises
+       about 1.4 times from -20 to 85 C (rsil feedback, rhigh input
+       resistor), as the need does, while the detector stays flat; the
+       need's supply term is not followed.
    * - R27
      - A held RF density costs about 2 dB of gain at ss_1v60_85C and moves
        the bleeds' share unless they follow the same reference.
      - high
      - Gain and current budgeted before the density is chosen; bleeds from
        the same reference.
-     - mix_gain, gain, the paua_core gain row and idd, all met with today's
-       constant-gm bias. The fix is not built yet.
+     - mix_gain, gain, the paua_core gain row and idd. Built: fixed bleeds
+       mirror VBL from the same reference as the RF devices, the loop
+       trims the rest, and the loads grew from 2.4 to 2.7 kohm, which kept
+       the gain bench within 0.35 dB of the constant-gm design at every
+       corner for 0.16 mA more current.
    * - R28
      - A block run with bench bias sources can miss its corner's operating
        point, and the need moves about 1 % per mV of RF gate bias.
