@@ -1383,3 +1383,12 @@ rest. The CI run of commit 76441ca then took 1539 s and 125 CPU-minutes,
 with the spec phase at 1008 s instead of 1236 s, and its values were
 identical to those of 2b13f4c.
 
+
+The fourth design's CI run (commit 6eb15e0) took 1798 s and 150.7
+CPU-minutes, with the spec phase at 1191 s and the faults at 437 s, which
+is 0.7 CPU-minutes over the budget and at the edge of the wall-time limit.
+Its benches are those of 76441ca except the noise bench's conversion run,
+which grew from 200 to 600 ns for the slower common-mode loop (3.12). The
+per-bench times were not taken apart, because only the model bench's runs
+print their analysis time, so where the other 25 CPU-minutes went is not
+located yet.
