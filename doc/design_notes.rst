@@ -775,7 +775,13 @@ loop near 0.5 MHz (400 kohm and 8 pF on the bleeds' gates) had not settled
 within the core run's first window after the LO started (OUTA 47 to
 102 mV high), and a common-mode-only capacitance cannot be made of passive
 parts, because any capacitor on the outputs loads the differential IF as
-much. Differential gain did not move (within 0.01 dB).
+much. Differential gain did not move (within 0.01 dB). Those figures are
+with the third design's 800 um bleeds. The bench was first committed with
+that design's port lists and did not run once the new bias added VBL; with
+the ports mended it gives, for the fixed and trim bleeds together, 1428 ohm
+at 0.0 degrees at 10 MHz, a loop gain of 0.26 there and unity at 2.4 MHz
+with 93 degrees of margin at tt_1v80_27C (signoff sim of the bench alone,
+25 Dec). The other corners were not run on the final design.
 
 With the new bias and the new loop together, the core block run gave the
 following needs.

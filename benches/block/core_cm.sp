@@ -34,8 +34,8 @@ Rdda  vdda_s vdda 0.5
 * Blocks
 * ---------------------------------------------------------------------------
 
-Xbias vdda 0 vbn vbp vref vbd vglo bias_cgm
-Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp outa outb mix_core
+Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
+Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
 Xbuf  vdda 0 outa outb vbn ifp ifn if_buf
 Xlifp ifp if_load
 Xlifn ifn if_load
