@@ -5,7 +5,7 @@
 BUILD   := build
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout extract venv twotone test signoff trim floor rules balance model-sweep flow clean
+.PHONY: all rtl layout extract venv twotone test signoff trim floor rules balance need model-sweep flow clean
 
 all: venv rtl layout extract
 
@@ -43,7 +43,7 @@ $(BUILD)/layout/mix_core.gds: layout/mix_core.tcl
 # extraction with parallel fingers merged, the netlist that every bench simulates
 extract: $(BUILD)/extracted/mix_core_merged.spice
 
-$(BUILD)/extracted/mix_core_merged.spice: $(BUILD)/layout/mix_core.gds tools/merge_fingers.py
+$(BUILD)/extracted/mix_core_merged.spice: $(BUILD)/layout/mix_core.gds tools/merge_fingers.py cells/mix_core.spice
 	signoff extract tools/extract.toml mix_core
 	python3 tools/merge_fingers.py --schematic cells/mix_core.spice $(BUILD)/extracted/mix_core.spice $@
 
@@ -63,6 +63,12 @@ floor: venv all
 balance: venv all
 	signoff sim tools/balance.toml balance --corner tt_1v80_27C,ss_1v60_m20C,ss_1v60_85C,ff_2v00_85C --out build/balance/corners -j 4
 	signoff sim tools/balance.toml balance --corner tt_1v80_27C,ff_2v00_85C --at temp=-20 --out build/balance/crossings -j 2
+
+# core block run alone at the CI corners and both cold crossings, the need
+# table of design notes 3.15, outside CI
+need: venv all
+	signoff sim tools/core.toml core --corner tt_1v80_27C,ss_1v60_m20C,ss_1v60_85C,ff_2v00_85C --out build/need/corners -j 4
+	signoff sim tools/core.toml core --corner tt_1v80_27C,ff_2v00_85C --at temp=-20 --out build/need/crossings -j 2
 
 # LU.b and wide-metal spacing on the drawn core
 rules: venv

@@ -17,7 +17,7 @@ paua-mixer injection balance, needed against delivered
 * in the known-injection window, and the amplifier senses its own side, so
 * its loop does not remove the injection.
 Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
-Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
+Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb cmg cmg mix_core
 Xdet  vdda 0 rfp rfn vbd det det_sq
 Xamp  vdda 0 det vref injoff g0 g1 g2 g3 vbn vamp vamp inj_amp
 Xbuf  vdda 0 outa outb vbn ifp ifn if_buf

@@ -11,17 +11,24 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from paua.rawfile import run_plot        # noqa: E402
-from paua.settle import final_value      # noqa: E402
+from paua.settle import final_value, window_mean  # noqa: E402
 
 # settling windows of the no-RF, -30 dBm and -20 dBm levels
-WINDOWS = {"none": (1400e-9, 2000e-9), "m30": (2100e-9, 2300e-9),
-           "m20": (2400e-9, 2600e-9)}
+# The no-RF level holds from the operating point. Each tone level is read
+# from 200 ns after its step, once the detector's faster pole has gone.
+WINDOWS = {"none": (100e-9, 300e-9), "m30": (500e-9, 800e-9),
+           "m20": (1000e-9, 1300e-9)}
 
 
 def main():
     plot = run_plot("detmon.raw")
-    level = {name: final_value(plot["time"], plot["v(test)"], *window)
-             for name, window in WINDOWS.items()}
+    time, test = plot["time"], plot["v(test)"]
+
+    # The no-RF level is the operating point itself, flat to numerical noise,
+    # which the settling fit would read as a second pole.
+    level = {name: final_value(time, test, *window)
+             for name, window in WINDOWS.items() if name != "none"}
+    level["none"] = window_mean(time, test, *WINDOWS["none"])
     shift30 = level["none"] - level["m30"]
     shift20 = level["none"] - level["m20"]
     if shift30 <= 0 or shift20 <= 0:

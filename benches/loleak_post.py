@@ -11,7 +11,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from paua.rawfile import run_plot                        # noqa: E402
 from paua.spectrum import db, resample, tone_amplitudes  # noqa: E402
 
-PERIOD = 200e-9
+# 59 LO periods, a third of the 200 ns window that the figure was first
+# read over (design notes 4.8)
+PERIOD = 200e-9 / 3
 START = 50e-9
 LO = 885e6
 

@@ -26,8 +26,10 @@ Xreg vddd 0 sdo inj_l det_l bias_l tcr_off_window t_off=51.5n t_normal=841.5n
 .control
 set noaskquit
 * Trapezoidal integration reaches the floor of make floor at 25 ps, where
-* gear needed the doubled density that an event instance forces.
-option method=trap reltol=1e-5 vntol=1n abstol=1p
+* gear needed the doubled density that an event instance forces. The local
+* error, not the 25 ps step, sets the time points, so reltol 3e-5 halves the
+* run against 1e-5 (design notes 4.8).
+option method=trap reltol=3e-5 vntol=1n abstol=1p
 save v(ifp) v(ifn) i(Vdda) i(Vddd)
 tran 25p 1500n 0 25p
 write twotone.raw v(ifp) v(ifn)

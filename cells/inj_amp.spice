@@ -61,7 +61,7 @@ XGP32     g3_c    g3_t    VDDA   VDDA   sg13_hv_pmos w=2u   l=0.45u ng=1 $ minim
 * ---------------------------------------------------------------------------
 * Input coupling and injection-off switch
 * ---------------------------------------------------------------------------
-XCac      sig_ac  DET     cap_cmim w=63.2u l=63.2u                    $ 6 pF, 0.4 MHz corner on 70 kohm
+XCac      sig_ac  DET     cap_cmim w=63.2u l=63.2u                    $ 6 pF, corner under 1 MHz on the input network
 
 * series switch
 XSON      sig_ac  inj_c   sig_in VSSA   sg13_hv_nmos w=20u  l=0.45u ng=2  $ small against the 70 kohm network
@@ -83,8 +83,18 @@ XSTAP     sig_ac  inj_c   VFB    VFB    sg13_hv_pmos w=10u  l=0.45u ng=1  $ as X
 * Ra with Ca puts a zero near 23 MHz. Its lead at 10 MHz offsets the loop's
 * and the detector's lag, and is set so that both IMD3 products at typical
 * see the same angle of delivered against needed injection.
-XRa       sig_in  lead    VSSA   rppd w=0.5u l=97.04u                 $ 50 kohm, narrow for low parasitic C
-XCa       sig_in  lead    cap_cmim w=9.66u l=9.66u                    $ 140 fF, zero near 23 MHz
+* Ra is rhigh like Rb, so the whole input resistance falls 2300 ppm/K
+* against the rsil feedback resistor and is low at ss and high at ff. The
+* common-source buffer's own IMD3 adds to the need, so the input resistance
+* was cut to 36.6 kohm for 1.6 times the path gain. A feedback resistor raised
+* to 32.5 kohm gave the same gain but put a pole at the summing node and left
+* 55 degrees of margin. The path
+* gain then rises 1.5 times from -20 to 85 C, and the detector's own rise at
+* ff, where its K and its rsil load are both high, is partly taken back. With
+* Ra rppd the delivered injection spread 2.8 times over the corners against
+* the need, and 2.1 times with rhigh (model bench block runs, design notes 3.15).
+XRa       sig_in  lead    VSSA   rhigh w=0.5u l=10.26u                $ 28.1 kohm
+XCa       sig_in  lead    cap_cmim w=12.9u l=12.9u                    $ 249 fF, zero near 23 MHz
 XRb       lead    leg_com VSSA   rhigh w=0.5u l=3.1u                  $ 8.5 kohm
 
 * ---------------------------------------------------------------------------
@@ -93,7 +103,7 @@ XRb       lead    leg_com VSSA   rhigh w=0.5u l=3.1u                  $ 8.5 kohm
 * A leg whose bit is low returns to VFB instead of the summing node. Its
 * current then depends on the output, and this feedback term bends the
 * linear leg sum into near-equal dB steps (0.7 to 0.9 dB). The ratios
-* Rin/Runit = 0.23 and Rf/Runit = 0.08 with 8 fixed units set that shape.
+* Rin/Runit = 0.14 and Rf/Runit = 0.08 with 8 fixed units set that shape.
 * Every leg switch is sized in proportion to the leg conductance (1 um a
 * unit), so the ratios hold over corners.
 *
@@ -132,9 +142,9 @@ XL3FP     leg_3   g3_t    VFB    VFB    sg13_hv_pmos w=8u  l=0.45u ng=1 $ 8 unit
 
 * feedback resistor, sets the path gain with Ra and Rb
 * Rf is rsil (+3100 ppm/K) and Rb rhigh (-2300 ppm/K), so the path gain
-* rises about 1.4 times from -20 to 85 C. The core's need for injection
-* rises about twice over that range, and the detector alone is flat.
-XRf       VFB     vin_n   VSSA   rsil w=0.5u l=1470u                  $ 20.3 kohm, -0.16 at code 8
+* rises about 1.5 times from -20 to 85 C with Ra and Rb both rhigh. The
+* core's need for injection rises about 1.7 times over that range.
+XRf       VFB     vin_n   VSSA   rsil w=0.5u l=1470u                  $ 20.3 kohm
 
 * ---------------------------------------------------------------------------
 * Op-amp bias

@@ -6,7 +6,7 @@
 + INJ_OFF_L MON_DET_L MON_BIAS_L TEST
 
 Xbias VDDA VSSA VBN VBP VREF VBD VGLO VBL bias_cgm
-Xcore VDDA VSSA RFP RFN LOP LON VGRF VGLO VBP VBL OUTA OUTB mix_core
+Xcore VDDA VSSA RFP RFN LOP LON VGRF VGLO VBP VBL OUTA OUTB cmg cmg mix_core
 Xdet  VDDA VSSA RFP RFN VBD DET det_sq
 
 * VGRF and the feedback sense join here, at the gate network

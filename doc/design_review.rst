@@ -377,3 +377,74 @@ sim, 24 Dec) unless a CI run is named.
      - The balance deck left CI (make balance); the -35 and -15 dBm block
        runs are made at typical only.
      - The CPU time that CI reports (README section 1).
+
+5. Findings of the review of the plan for the fifth tracking attempt
+====================================================================
+
+The plan for the fifth attempt was reviewed after the fourth design's CI run
+(commit 37df4ad). The table keeps each finding with the run that covers it.
+Figures are from the CI run named in README section 1 unless another run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The stage budgets' lower ends summed to 7.5 dB, and the fourth design
+       lost 3.1 dB from typical on the schematic to ss_1v60_85C on the
+       extracted core, so the gain row could fail.
+     - high
+     - The common-source buffer's gain is a ratio of like rppd resistors
+       with its own constant-gm reference. It takes about 3.5 dB rather
+       than 6.5, because at 1.6 V, 85 C its drain margin set its IMD3
+       (design notes 1.12), and the gain rows keep their margin.
+     - mix_gain, gain and paua_core's gain row at every corner.
+   * - R32
+     - With 5 degrees at typical and 4 of rotation the angle budget did not
+       close at the magnitude budget's edge.
+     - high
+     - 8 degrees in all, 3 at typical, 3 of rotation and 2 of path-phase
+       change.
+     - The model bench's balance rows at every corner, the core block run's
+       need table at the corners and crossings (design notes 3.15, make
+       need), and imd3_supp.
+   * - R33
+     - The output-side allowances limited magnitude only, and comparing 1.6
+       and 1.8 V at 27 C alone missed the low end elsewhere.
+     - high
+     - Every other third-order term is one complex fraction of the need,
+       at most 0.07, and success is measured as complex ratios at the four
+       CI corners and both crossing rows.
+     - The held-bleed scratch copy against the real core (design notes
+       3.15: at most 0.067 at the three points run) and the need table.
+   * - R34
+     - Two separate common-source stages turn the outputs' 10 MHz common
+       mode into the IMD3 bins.
+     - high
+     - A PMOS pair with split tails and the degeneration between them.
+     - The model bench's buffer run with a 10 MHz common mode
+       (model.model_buffer_cm_fraction at every corner), which still misses
+       0.07 and stands in signoff/pending.
+   * - R35
+     - The CPU budget was below its own per-run times and named no cut.
+     - medium
+     - Each heavy bench was cut where its figure allowed (detector-monitor
+       from its operating point, LO leakage over 59 LO periods, two-tone
+       reltol 3e-5), each checked against the longer run.
+     - The CPU time that .ci/run prints (README section 1), design notes
+       4.8, and make floor (doc/floor.txt).
+   * - R36
+     - The core's output side makes the supply term and most of the shared
+       angle.
+     - high
+     - Loads halved, fixed bleeds halved, outputs held at 0.6 VDDA by a
+       divider of like resistors so the bleeds keep 0.64 V at 1.6 V, and
+       150 fF on each RF drain for the sum-frequency termination.
+     - The core block run's need table and the held-bleed copy (design
+       notes 3.15, make need).

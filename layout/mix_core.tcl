@@ -10,14 +10,15 @@ set size {
     rf      {w 48    l 0.45  ng 6}
     lo      {w 192   l 0.45  ng 24}
     bleed   {w 320   l 1     ng 32}
-    fixed   {w 340   l 1     ng 34}
+    fixed   {w 170   l 1     ng 17}
     cbp     {w 10    l 2     ng 1}
     cbn     {w 20    l 2     ng 2}
     ctail   {w 2     l 2     ng 1}
     pair    {w 10    l 1     ng 1}
     mirror  {w 2     l 1     ng 1}
-    load    {w 2     l 128.6}
+    load    {w 2     l 64.3}
     sense   {w 0.5   l 154}
+    divider {w 0.5   l 154}
     degen   {w 0.5   l 60}
     rbias   {w 4     l 4}
     rtrf    {w 2     l 3.94}
@@ -25,6 +26,8 @@ set size {
     rtlo    {w 2     l 3.54}
     cfilt   {w 13.3  l 13.3}
     cdiff   {w 11.5  l 11.5}
+    cref    {w 20    l 20}
+    cdrain  {w 7     l 7}
     crf     {w 41.6  l 41.6}
     clo     {w 57.7  l 57.7}
 }
@@ -342,6 +345,7 @@ foreach cell [concat VSSA $cells VSSA] k [lsearch -all [concat VSSA $cells VSSA]
     set y [expr {$ygap1 + ($k + 0.5) * $buspitch}]
     if {$cell eq "VSSA"} {
         hwire m4 [expr {-$xshield - 0.15}] [expr {$xshield + 0.15}] $y 0.3
+        lappend shields $y
         set ydrainshield $y
         continue
     }
@@ -355,20 +359,41 @@ foreach side {-1 1} {
 }
 
 # ----------------------------------------------------------------------------
+# RF drain caps
+# ----------------------------------------------------------------------------
+
+# Each cell's drain cap is drawn as two halves in parallel, one over each half
+# of the cell, so that the caps keep the row's common centroid and every RF
+# drain reaches its cap through the same short drop. LVS adds the halves up by
+# area. The bottom plates sit on the VSSA shields of the drain buses, and each
+# top plate drops to its RF drain strap just below the plate.
+set ydrop [zmid rf_$first d]
+foreach half $halves {
+    cmim cd_$half [sz cdrain w] [sz cdrain l]
+    set ydrain [expr {$ydrop + 1.2 + [halfh cd_$half]}]
+    place cd_$half $xc($half) $ydrain
+    foreach y $shields {
+        foreach side {-1 1} { square via4 [expr {$xc($half) + $side * 2.5}] $y 0.3 }
+    }
+    stack $xc($half) $ydrop 3 6
+    vwire m6 $xc($half) [expr {$ydrop - 0.85}] $ydrain 1.7
+}
+
+# ----------------------------------------------------------------------------
 # Centroids
 # ----------------------------------------------------------------------------
 
 # Each grouping's centroid is taken from the placed devices, weighted by
-# gate width. Groupings of one kind that do not share a centroid stop the
+# width, drain caps included. Groupings of one kind that do not share a centroid stop the
 # script before the GDS is written.
-proc centroid {device names} {
+proc centroid {key names} {
     set sx 0.0
     set sy 0.0
     set sw 0.0
     foreach name $names {
         select cell x$name
         lassign [box values] x1 y1 x2 y2
-        set w [expr {[sz $device w] / $::parts}]
+        set w [expr {[sz $key w] / $::parts}]
         set sx [expr {$sx + $w * ($x1 + $x2) / 2.0}]
         set sy [expr {$sy + $w * ($y1 + $y2) / 2.0}]
         set sw [expr {$sw + $w}]
@@ -380,16 +405,16 @@ proc centroid {device names} {
 set groupings [list output $output lo $logate rf $rfgate]
 set grouplabel {output,OUTA OUTA output,OUTB OUTB lo,p LO+ lo,n LO- rf,p RF+ rf,n RF-}
 foreach {kind map} $groupings {
-    foreach device {rf lo} {
+    foreach {device key} {rf rf lo lo cd cdrain} {
         set seen {}
-        foreach {key label} $grouplabel {
-            lassign [split $key ,] by group
+        foreach {pair label} $grouplabel {
+            lassign [split $pair ,] by group
             if {$by ne $kind} { continue }
             set names {}
             foreach half $halves {
                 if {[dict get $map $owner($half)] eq $group} { lappend names ${device}_$half }
             }
-            lassign [centroid $device $names] x y
+            lassign [centroid $key $names] x y
             puts [format "centroid  %s devices  %-4s  x %8.3f  y %8.3f um" [string toupper $device] \
                 $label [expr {abs($x) < 0.0005 ? 0.0 : $x}] [expr {abs($y) < 0.0005 ? 0.0 : $y}]]
             lappend seen $x $y
@@ -627,15 +652,19 @@ stack $xrise $yoa 4 5
 square via3 $xrise [zmid bl_a d] 0.3
 square via3 -$xrise [zmid bl_b d] 0.3
 
-# bg on the left of the rows, VBL on the right, out to the east edge
-set xbg [expr {-$blhx - 1.0}]
+# CMG on the left of the rows, out to the west edge on Metal3 across the
+# divider. VBL on the right, out to the east edge.
+set xcmg [expr {-$blhx - 1.0}]
 set xvbl [expr {$blhx + 1.0}]
 foreach output {a b} {
-    hwire m2 [expr {$xtrim + 0.15}] $xbg $::gatey(bl_$output) 0.3
+    hwire m2 [expr {$xtrim + 0.15}] $xcmg $::gatey(bl_$output) 0.3
     hwire m2 [expr {$xfixed - 0.15}] $xvbl $::gatey(bf_$output) 0.3
 }
-vwire m2 $xbg [expr {$::gatey(bl_a) - 0.15}] [expr {$::gatey(bl_b) + 0.15}] 0.3
+vwire m2 $xcmg [expr {$::gatey(bl_a) - 0.15}] [expr {$::gatey(bl_b) + 0.15}] 0.3
 vwire m2 $xvbl [expr {$::gatey(bf_a) - 0.15}] [expr {$::gatey(bf_b) + 0.15}] 0.3
+set ycmg $::gatey(bl_b)
+square via2 $xcmg $ycmg 0.3
+hwire m3 -$edge [expr {$xcmg + 0.15}] $ycmg 0.3
 set yvbl $::gatey(bf_b)
 hwire m2 $xvbl $edge $yvbl 0.3
 
@@ -692,18 +721,9 @@ foreach node [array names row] {
     hwire [expr {[string index $node 0] eq "a" ? "m2" : "m3"}] $x1 $x2 $y 0.3
 }
 
-# supply ends: dummies on both sides, a1 and b1 at the bottom
+# supply ends: dummies on both sides, a1 and b1 at the bottom. The dummy
+# risers reach the VDDA rail, drawn once the LO caps are placed.
 hwire m2 $xseg(dl) $xseg(b1) $ybot 0.29
-set yvdd [expr {$ytop + 3.5}]
-foreach name {dl dr} {
-    stack $xseg($name) $ybot 2 4
-    stack $xseg($name) $ytop 2 4
-    vwire m4 $xseg($name) $ybot $yvdd 0.5
-    stack $xseg($name) $yvdd 4 5
-}
-hwire m5 -$edge $edge $yvdd 1.0
-vwire m4 $xbias [zmid bl_a s] $yvdd 0.5
-stack $xbias $yvdd 4 5
 
 # outputs: jog under the array to a6 and b6
 set yjog [expr {$ybot - 3.5}]
@@ -766,15 +786,15 @@ set amp {
 }
 set taps {
     c3   {g c1   d c1      s vdda}
-    c4   {g c1   d bg      s vdda}
+    c4   {g c1   d cmo     s vdda}
     cb_p {g vbp  d cbn     s vdda}
     cb_n {g cbn  d cbn     s vssa}
     c1   {g cm   d c1      s ctail}
-    c2   {g vglo d bg      s ctail_b}
+    c2   {g cmref d cmo    s ctail_b}
     ct_a {g cbn  d ctail   s vssa}
     ct_b {g cbn  d ctail_b s vssa}
 }
-set tracks {vssa vdda cbn ctail ctail_b c1 bg cm vglo vbp}
+set tracks {vssa vdda cbn ctail ctail_b c1 cmo cm cmref vbp}
 
 # resistors above the channel: kind, size, bottom and top net
 set loopres {
@@ -796,10 +816,10 @@ foreach net $tracks {
     set y [expr {$y + 0.9}]
 }
 
-# bg and cm drops on the right, then the devices right to left
-set xbgup [expr {$xsense - [halfw sense] - 3.0}]
-set xcm [expr {$xbgup + 1.0}]
-set x [expr {$xbgup - 1.0}]
+# cm drop on the right, then the devices right to left
+set xright [expr {$xsense - [halfw sense] - 3.0}]
+set xcm [expr {$xright + 1.0}]
+set x [expr {$xright - 1.0}]
 set previous ""
 foreach name [lreverse [dict keys $amp]] {
     lassign [dict get $amp $name] kind key
@@ -811,7 +831,7 @@ foreach name [lreverse [dict keys $amp]] {
     set previous $kind
     cellname delete probe_$name
 }
-set xvglo [expr {$x - 1.0}]
+set xvss [expr {$x - 2.0}]
 foreach name [dict keys $taps] {
     if {[dict get $taps $name s] in {vdda vssa}} { tie $name }
 }
@@ -835,7 +855,7 @@ foreach name [dict keys $taps] {
 
 # Loop resistors stand over the tails, whose gates stop below the tracks
 # that the resistors drop to. Each top end returns on Metal2 left of its body.
-set x [expr {$xbgup - 1.0}]
+set x [expr {$xright - 1.0}]
 foreach name [dict keys $loopres] {
     lassign [dict get $loopres $name] kind key bottom top
     resistor $kind $name [sz $key w] [sz $key l]
@@ -855,14 +875,93 @@ foreach name [dict keys $loopres] {
     set x [expr {$xreturn - 1.0}]
 }
 
-# track ends: supply risers, drops and the VBP port
-set xvss [expr {$xvglo - 1.0}]
+# ----------------------------------------------------------------------------
+# Common-mode reference below the amplifier
+# ----------------------------------------------------------------------------
+
+# The divider is one rppd array left of the bleeds. Each of its five
+# resistors is drawn as five segments in series, and the 25 segments repeat
+# the group b a b a b five times, so that the two resistors above cmref (a)
+# and the three below it (b) share one centroid. Chain a runs from VDDA at
+# the top of its right end, chain b from VSSA at the bottom of its right
+# end, and both end at the top of the left end on cmref. Chain a jumps on
+# Metal2, chain b on Metal3.
+set pieces 5
+set sequence [string repeat "b a b a b " $pieces]
+set segments [llength $sequence]
+rppd divider [sz divider w] [expr {[sz divider l] / double($pieces)}] $segments
+set xdivider [expr {1.0 - $edge + [halfw divider]}]
+place divider $xdivider [expr {$yvglo + 3.65 - [lindex $::pins(divider,R2_0) 1]}]
+set ydtop [piny divider R1_0]
+set ydbottom [piny divider R2_0]
+for {set k 0} {$k < $segments} {incr k} {
+    set xdiv($k) [pinx divider R1_$k]
+}
+
+foreach chain {a b} layer {m2 m3} reach {1.0 2.0} side {top bottom} {
+    set columns [lreverse [lsearch -all $sequence $chain]]
+    set head($chain) [lindex $columns 0]
+    set tail($chain) [lindex $columns end]
+    foreach column [lrange $columns 0 end-1] next [lrange $columns 1 end] {
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+        set y [expr {$side eq "top" ? $ydtop : $ydbottom}]
+        set yrow [expr {$side eq "top" ? $y + $reach : $y - $reach}]
+        foreach k [list $column $next] {
+            if {$chain eq "b"} {
+                square m2 $xdiv($k) $y 0.42
+                square via2 $xdiv($k) $y 0.3
+            }
+            vwire $layer $xdiv($k) $y $yrow 0.3
+        }
+        hwire $layer $xdiv($column) $xdiv($next) $yrow 0.3
+    }
+}
+
+# cmref and VDDA leave over the array on Metal2, left of the amplifier row.
+# VSSA leaves under it on Metal3 to the VSSA riser.
+set yexit [expr {$ydtop + 3.0}]
+set xref [expr {$xvss - 3.0}]
+set xsupply [expr {$xvss - 1.5}]
+foreach k [list $tail(a) $tail(b)] {
+    vwire m2 $xdiv($k) $ydtop [expr {$ydtop + 1.0}] 0.3
+}
+hwire m2 $xdiv($tail(a)) $xdiv($tail(b)) [expr {$ydtop + 1.0}] 0.3
+vwire m2 $xdiv($tail(b)) [expr {$ydtop + 1.0}] $yexit 0.3
+hwire m2 $xdiv($tail(b)) $xref $yexit 0.3
+vwire m2 $xdiv($head(a)) $ydtop $yexit 0.3
+hwire m2 $xdiv($head(a)) $xsupply $yexit 0.3
+vwire m2 $xsupply $yexit $ytrack(vdda) 0.3
+square via2 $xsupply $ytrack(vdda) 0.3
+vwire m2 $xref $yexit $ytrack(cmref) 0.3
+square via2 $xref $ytrack(cmref) 0.3
+
+set ysink [expr {$ydbottom - 3.0}]
+square m2 $xdiv($head(b)) $ydbottom 0.42
+square via2 $xdiv($head(b)) $ydbottom 0.3
+vwire m3 $xdiv($head(b)) $ydbottom $ysink 0.3
+hwire m3 $xdiv($head(b)) $xvss $ysink 0.3
+square via3 $xvss $ysink 0.3
+
+# cmref cap over the divider: top plate up to the cmref exit, bottom plate
+# on the VSSA riser below it
+cmim cv [sz cref w] [sz cref l]
+set ycv [lindex $::at(divider) 1]
+place cv $xref $ycv
+stack $xref $yexit 2 6
+vwire m6 $xref $ycv [expr {$yexit + 0.85}] 1.7
+square via4 $xvss $ycv 0.3
+
+# ----------------------------------------------------------------------------
+# Amplifier tracks
+# ----------------------------------------------------------------------------
+
+# track ends: supply risers, drops, the VBP and CMO ports
 lappend extent(vssa) $xvss
-lappend extent(vdda) $xseg(dr)
-lappend extent(bg) $xbgup
+lappend extent(vdda) $xseg(dr) $xsupply
 lappend extent(cm) $xcm
-lappend extent(vglo) $xvglo
+lappend extent(cmref) $xref
 lappend extent(vbp) [expr {0.3 - $edge}]
+lappend extent(cmo) [expr {0.3 - $edge}]
 foreach net $tracks {
     set xnet [lsort -real $extent($net)]
     hwire m3 [expr {[lindex $xnet 0] - 0.3}] [expr {[lindex $xnet end] + 0.3}] $ytrack($net) 0.4
@@ -875,11 +974,6 @@ square via3 $xvss $vssy 0.3
 vwire m4 $xvss $vssy $ytrack(vssa) 0.3
 square via3 $xvss $ytrack(vssa) 0.3
 
-# bg rises from the gate strap of bleed b
-hwire m2 $xbgup $xtrim $::gatey(bl_b) 0.3
-vwire m2 $xbgup [expr {$::gatey(bl_b) - 0.15}] $ytrack(bg) 0.3
-square via2 $xbgup $ytrack(bg) 0.3
-
 # cm from the sense array, under it and up
 set ycm [expr {$ybb + $blhy + 1.2}]
 hwire m2 $xsen(2) $xsen(3) $ybot 0.3
@@ -889,10 +983,6 @@ hwire m3 $xcm $xsen(3) $ycm 0.3
 square via2 $xcm $ycm 0.3
 vwire m2 $xcm $ycm $ytrack(cm) 0.3
 square via2 $xcm $ytrack(cm) 0.3
-
-# VGLO down the left end of the row
-vwire m2 $xvglo $yvglo $ytrack(vglo) 0.3
-square via2 $xvglo $ytrack(vglo) 0.3
 
 # ----------------------------------------------------------------------------
 # LO caps beside the load array, LO termination
@@ -905,6 +995,19 @@ foreach side {-1 1} {
     set xs [expr {$side * $xgt}]
     rect m5 [expr {$xs - 1}] [expr {$ylolow - 0.6}] [expr {$xs + 1}] [expr {$ycl - $clhx + 0.5}]
 }
+
+# VDDA rail on Metal5 over the loads and the LO caps, whose bottom plates
+# are Metal5 as well. The dummies rise to it at both ends of the array.
+set yvdd [expr {max($ytop, $ycl + $clhx) + 3.5}]
+foreach name {dl dr} {
+    stack $xseg($name) $ybot 2 4
+    stack $xseg($name) $ytop 2 4
+    vwire m4 $xseg($name) $ybot $yvdd 0.5
+    stack $xseg($name) $yvdd 4 5
+}
+hwire m5 -$edge $edge $yvdd 1.0
+vwire m4 $xbias [zmid bl_a s] $yvdd 0.5
+stack $xbias $yvdd 4 5
 
 rppd rt_lo [sz rtlo w] [sz rtlo l]
 set xrtlo [expr {([halfw loads] + $xcl - $clhx) / 2}]
@@ -941,6 +1044,8 @@ label_at VBP  m3 $west $ytrack(vbp)
 label_at VBL  m2 $east $yvbl
 label_at OUTA m6 $west $yoa
 label_at OUTB m6 $east $yob
+label_at CMO  m3 $west $ytrack(cmo)
+label_at CMG  m3 $west $ycmg
 
 # ----------------------------------------------------------------------------
 # GDS

@@ -4,14 +4,22 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
+import pytest
+
 from simrun import figure, run_bench
 
 # The injection cancels the sum of the core's and the buffer's IMD3, and the
-# model treats the buffer as a small term, so the buffer must stay 12 dB
+# model treats the buffer as a small term, so the buffer must stay 15 dB
 # below the core.
-BUFFER_MARGIN_DB = 12.0
+BUFFER_MARGIN_DB = 15.0
 
 
+# Listed miss (signoff/pending, buffer_imd3_margin): the common-source buffer
+# gives -71.7 dBc at typical against the core's -66.5 dBc. Only the assertion
+# counts as the miss, so a bench that fails to run still fails, and a pass
+# fails the run until the entry is removed.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss buffer_imd3_margin in signoff/pending")
 def test_buffer_imd3_below_core():
     with ThreadPoolExecutor(2) as pool:
         buffer = pool.submit(run_bench, "buf_twotone")

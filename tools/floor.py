@@ -70,8 +70,9 @@ def tighten(deck):
     """Half the maximum step and a tenth of every tolerance."""
     deck, steps = re.subn(r"^tran 25p (\S+) 0 25p$", r"tran 12.5p \1 0 12.5p",
                           deck, flags=re.MULTILINE)
-    deck, options = re.subn(r"^option method=trap reltol=1e-5 vntol=1n abstol=1p$",
-                            "option method=trap reltol=1e-6 vntol=0.1n abstol=0.1p",
+    deck, options = re.subn(r"^option method=trap reltol=(\S+) vntol=1n abstol=1p$",
+                            lambda found: "option method=trap reltol="
+                            f"{float(found[1]) / 10:g} vntol=0.1n abstol=0.1p",
                             deck, flags=re.MULTILINE)
     if steps != 1 or options != 1:
         raise BenchError("deck changed: its tran or option line was not found")

@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
+import pathlib
+import re
 import sys
 
 import matplotlib
@@ -19,6 +21,17 @@ CASES = [
     ("ff_2v00_85C", "ff\n2.0 V 85 C"),
     ("ff_2v00_85C temp=-20", "ff high-R\n2.0 V -20 C"),
 ]
+
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def committed_code():
+    text = (ROOT / "benches/lib/gain_code.inc").read_text()
+    found = re.search(r"^\.param gain_code=(\d+)", text, re.M)
+    if not found:
+        raise SystemExit("plot_corners: no gain_code in benches/lib/gain_code.inc")
+    return int(found[1])
 
 
 def read(path):
@@ -54,7 +67,7 @@ def main():
 
     x = range(len(CASES))
     fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    ax.bar([i - 0.2 for i in x], supp, 0.4, label="IMD3 suppression, code 5")
+    ax.bar([i - 0.2 for i in x], supp, 0.4, label=f"IMD3 suppression, code {committed_code()}")
     ax.bar([i + 0.2 for i, g in zip(x, gain) if g is not None],
            [g for g in gain if g is not None], 0.4, label="two-tone gain")
     ax.axhline(8, color="k", lw=0.8, ls="--")

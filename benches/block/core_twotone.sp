@@ -16,20 +16,19 @@ mix_core alone, two-tone conversion and IMD3
 .param cpin_lo = 0.16p
 
 .include benches/lib/baluns.inc
-.include benches/lib/bias_standin.inc
 
 * ---------------------------------------------------------------------------
-* Supply and bias stand-ins
+* Supply and bias
 * ---------------------------------------------------------------------------
 
 Vsup    vsup    0       {vdd}
 Rsup    vsup    vdda    1
 
-Xbias   vdda    vref    vglo_s  vbp  vbl  bias_standin
+Xbias   vdda 0 vbn vbp vref vbd vglo vbl  bias_cgm
 
+* VGRF from VREF through the amplifier's output resistance
 Vinj    vinj    vref    dc 0 sin(0 {binj} 10meg 0 0 {phinj})
 Rgrf    vinj    vgrf    100
-Rglo    vglo_s  vglo    100
 
 * ---------------------------------------------------------------------------
 * RF two-tone source and balun
@@ -59,23 +58,19 @@ Xblo    lob 0 lop lon   balun_lattice rdiff=400 f0=885meg cpin={cpin_lo}
 * Device under test
 * ---------------------------------------------------------------------------
 
-Xdut    vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb  mix_core
+Xdut    vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb cmg cmg  mix_core
+
+* The common-mode loop starts open from all-zero, so the operating point
+* starts near its balance.
+.nodeset v(cmg)=0.6 v(xdut.cm)=1.2 v(xdut.c1)=0.6 v(outa)=1.1 v(outb)=1.1
 
 * ---------------------------------------------------------------------------
-* IF buffer input stand-in
+* IF buffer and its load
 * ---------------------------------------------------------------------------
 
-Vbuf    vbuf    0       0.9
-Vbsrc   vbsrc   0       0.2
-Vbdrn   vbdrn   0       1.0
-
-Xcif_a  outa    ina           cap_cmim  w=36.5u l=36.5u
-Xrif_a  vbuf    ina     0     rppd      w=1u   l=77u
-Xmif_a  vbdrn   ina     vbsrc 0         sg13_hv_nmos w=20u l=0.45u ng=2
-
-Xcif_b  outb    inb           cap_cmim  w=36.5u l=36.5u
-Xrif_b  vbuf    inb     0     rppd      w=1u   l=77u
-Xmif_b  vbdrn   inb     vbsrc 0         sg13_hv_nmos w=20u l=0.45u ng=2
+Xbuf    vdda 0 outa outb vbn ifp ifn  if_buf
+Xlifp   ifp  if_load
+Xlifn   ifn  if_load
 
 * ---------------------------------------------------------------------------
 * Analysis

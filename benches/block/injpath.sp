@@ -45,7 +45,7 @@ Rrf       rfs     0       50
 Xrfbal    rfs     0       rfp     rfn     balun_lattice rdiff=200 f0=905meg cpin=0.45p
 Rlo       los     0       50
 Xlobal    los     0       lop     lon     balun_lattice rdiff=400 f0=885meg cpin=0.35p
-Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    vbp     vbl     outa    outb    mix_core
+Xcore     vdda    0       rfp     rfn     lop     lon     vgrf    vglo    vbp     vbl     outa    outb    cmg     cmg     mix_core
 
 * Start the operating point near VREF. Without it the r3_cmc resistors can
 * saturate during the first iterations and the solver settles on a dead state.

@@ -34,9 +34,9 @@ XMp2 Y m VDDD VDDD sg13_lv_pmos w=2u l=0.13u
 * Stand-ins without event instances
 * ---------------------------------------------------------------------------
 * Any XSPICE event instance, even a lone pull-down, doubles ngspice's time
-* points (design notes 4.3). Benches that only hold the register in reset,
-* and the two-tone case, use these stand-ins. The serial load itself is run
-* by detmon, the power-up runs and the register bench.
+* points (design notes 4.3). Benches that only hold the register in reset or
+* in one mode, and the two-tone case, use these stand-ins. The serial load
+* itself is run by the power-up runs and the register bench.
 
 * held in reset: RSTN low clears both flop pairs, so every cell input is low
 .subckt tcr_held VDDD VSSD SCK SDI SLD RSTN SDO INJ_OFF_L MON_DET_L MON_BIAS_L
@@ -45,6 +45,15 @@ Xo2 VDDD VSSD VSSD INJ_OFF_L  tcr_cell
 Xo3 VDDD VSSD VSSD MON_DET_L  tcr_cell
 Xo4 VDDD VSSD VSSD MON_BIAS_L tcr_cell
 .ends tcr_held
+
+* detector-monitor mode (10) held from the start, as tcr_model gives it once
+* 10 is loaded
+.subckt tcr_monitor VDDD VSSD SDO INJ_OFF_L MON_DET_L MON_BIAS_L
+Xo1 VDDD VSSD VSSD SDO        tcr_cell
+Xo2 VDDD VSSD VSSD INJ_OFF_L  tcr_cell
+Xo3 VDDD VSSD VDDD MON_DET_L  tcr_cell
+Xo4 VDDD VSSD VSSD MON_BIAS_L tcr_cell
+.ends tcr_monitor
 
 * injection-off from t_off to t_normal, as tcr_model gives it when 01 and
 * then 00 are loaded with SLD rising 1.5 ns earlier (1 ns logic delay, 0.2 ns

@@ -32,13 +32,13 @@ Rrf      rfs      0        50
 Xrfbal   rfs      0        rfp      rfn      balun_lattice rdiff=200 f0=905meg cpin=0.45p
 Rlo      los      0        50
 Xlobal   los      0        lop      lon      balun_lattice rdiff=400 f0=885meg cpin=0.35p
-Xcore    vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
+Xcore    vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb cmg cmg mix_core
 
 * Start near VREF, where the amplifier's resistors stay out of saturation,
 * and give the core's common-mode loop its usual start.
 .nodeset v(vref)=0.9 v(vgrf)=0.9 v(xamp.vin_n)=0.9 v(xamp.sig_in)=0.9
 + v(xamp.lead)=0.9 v(xamp.leg_com)=0.9
-.nodeset v(xcore.bg)=0.6 v(xcore.cm)=1.2 v(xcore.c1)=0.6 v(xcore.ctail)=0.35
+.nodeset v(cmg)=0.6 v(xcore.cm)=1.2 v(xcore.c1)=0.6 v(xcore.ctail)=0.35
 + v(outa)=1.2 v(outb)=1.2 v(vglo)=1.2
 
 .control

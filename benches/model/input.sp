@@ -13,7 +13,7 @@ RF input network, source to pins and RF gates
 * Blocks on the RF pins
 * ---------------------------------------------------------------------------
 Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
-Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
+Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb cmg cmg mix_core
 Xdet  vdda 0 rfp rfn vbd det det_sq
 
 * bench source and 10 ohm bench resistor holding VGRF
@@ -22,7 +22,7 @@ Rgrf  vgrf_s vgrf 10
 
 * The core's common-mode loop starts open from all-zero, so the operating
 * point starts near its balance.
-.nodeset v(xcore.bg)=0.6 v(xcore.cm)=1.2 v(xcore.c1)=0.6
+.nodeset v(cmg)=0.6 v(xcore.cm)=1.2 v(xcore.c1)=0.6
 .nodeset v(xcore.ctail)=0.35 v(outa)=1.2 v(outb)=1.2
 
 .control

@@ -20,7 +20,7 @@ mix_core output noise at two static LO states, core and IF buffer in their load
 * by the LO source's 50 ohm, and its sine never runs because this deck has
 * no transient.
 Xbias vdda 0 vbn vbp vref vbd vglo vbl bias_cgm
-Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb mix_core
+Xcore vdda 0 rfp rfn lop lon vgrf vglo vbp vbl outa outb cmg cmg mix_core
 Xbuf  vdda 0 outa outb vbn ifp ifn if_buf
 Xlifp ifp  if_load
 Xlifn ifn  if_load
@@ -40,7 +40,7 @@ Ihold_n xcore.glo_n  0          dc 0
 
 * The core's common-mode loop starts open from all-zero, so the operating
 * point starts near its balance.
-.nodeset v(xcore.bg)=0.6 v(xcore.cm)=1.2 v(xcore.c1)=0.6
+.nodeset v(cmg)=0.6 v(xcore.cm)=1.2 v(xcore.c1)=0.6
 .nodeset v(xcore.ctail)=0.35 v(outa)=1.2 v(outb)=1.2
 
 .control

@@ -23,7 +23,7 @@ HERE = ROOT / "benches" / "model"
 IF_PINS = ("v(ifp)", "v(ifn)")
 
 # buffer window, after the input coupling has settled
-BUFFER_START = 1000e-9
+BUFFER_START = 2000e-9
 
 # static LO states, half the differential LO peak on each gate
 LO_PEAK_MV = 445.0
@@ -34,19 +34,27 @@ SOURCE = "rrf"
 
 BIAS_NETS = ("vref", "vglo", "vgrf")
 
-# standalone drive, the whole mixer's core output at -25 dBm per tone and
-# typical (IF tones of 118 and 114 mV after a buffer gain of 0.91)
-ATONE = 0.064
-VOUT = 1.03
+# standalone drive at full swing: 60 mV per side per tone at IFP and IFN
+# over a gain of 2.2, at the DC of the core's outputs
+ATONE = 0.0273
+VOUT = 1.05
+
+# common mode on both inputs for the conversion run, 10 MHz peak
+CM_TEST = 0.01
+BEAT = 10e6
+
+PAIR = ("xmp", "xmn")
+TAILS = ("xmtp", "xmtn")
 
 
 # ----------------------------------------------------------------------------
 # Buffer
 # ----------------------------------------------------------------------------
 
-def buffer_deck(work: pathlib.Path, atone: float, vout: float) -> pathlib.Path:
+def buffer_deck(work: pathlib.Path, atone: float, vout: float,
+                acm: float = 0.0) -> pathlib.Path:
     return blocks.write_deck(work, HERE / "buffer.sp",
-                             {"atone": atone, "vout": vout})
+                             {"atone": atone, "vout": vout, "acm": acm})
 
 
 def buffer_figures(work: pathlib.Path) -> dict:
@@ -59,6 +67,84 @@ def buffer_figures(work: pathlib.Path) -> dict:
     low, high = tones
     b3 = im3 / np.array([low ** 2 * np.conj(high), high ** 2 * np.conj(low)])
     return {"b3": b3, "tones": tones, "im3": im3}
+
+
+def device_vector(plot, device, quantity):
+    """A saved operating quantity of one buffer device, as ngspice names it."""
+    for name in (f"@n.xbuf.{device}.nsg13_hv_pmos[{quantity}]",
+                 f"v(@n.xbuf.{device}.nsg13_hv_pmos[{quantity}])"):
+        if name in plot.data:
+            return plot[name]
+    raise BenchError(f"buffer.raw has no {quantity} of {device}")
+
+
+def least_margin(plot, devices):
+    """Least Vds - Vdsat over the window, the swing's peaks included."""
+    time = plot["time"]
+    inside = (time >= BUFFER_START) & (time <= BUFFER_START + blocks.WINDOW)
+    return min(float(np.min(device_vector(plot, device, "vds")[inside]
+                            - device_vector(plot, device, "vdss")[inside]))
+               for device in devices)
+
+
+def full_swing_figures(work: pathlib.Path) -> dict:
+    """Phasors at the pins and at the inputs, margins and supply current."""
+    plot = blocks.load(work, "buffer.raw", IF_PINS + ("v(outa)", "v(outb)"))
+    output = twotone_post.window_phasors(plot, BUFFER_START)
+    source = twotone_post.imd3_phasors(plot["time"],
+                                       plot["v(outa)"] - plot["v(outb)"],
+                                       BUFFER_START)
+    if min(np.abs(output[:2])) < 1e-3:
+        raise BenchError(f"{work.name}: the IF tones are missing")
+    return {"output": output, "source": source,
+            "triode_v": least_margin(plot, PAIR),
+            "tail_v": least_margin(plot, TAILS),
+            "idd": blocks.echoed(work, ["buffer_idd"])["buffer_idd"]}
+
+
+def core_output_terms(core_work: pathlib.Path, start: float) -> dict:
+    """Unbuffered IF tones and IM3 products and the 10 MHz common mode."""
+    plot = blocks.load(core_work, "core.raw", ("v(outa)", "v(outb)"))
+    outa, outb = plot["v(outa)"], plot["v(outb)"]
+    values = twotone_post.imd3_phasors(plot["time"], outa - outb, start)
+    common = blocks.window_phasors(plot, (outa + outb) / 2, start, (BEAT,))[0]
+    if min(np.abs(values[2:])) <= 0:
+        raise BenchError(f"{core_work.name}: no IM3 products at the core's outputs")
+    return {"tones": values[:2], "im3": values[2:], "common": abs(common)}
+
+
+def buffer_check(work: pathlib.Path, core_work: pathlib.Path,
+                 core_start: float, vout: float) -> dict:
+    """The buffer at full swing, without and with a 10 MHz common mode.
+
+    The common mode's products are the change of the 5 and 35 MHz lines
+    between the two runs. They are scaled to the core's own common mode and
+    tones, referred to the input through the buffer's gain, and taken as a
+    fraction of the core's IM3 products with the injection off.
+    """
+    quiet, common = blocks.run_all(
+        [buffer_deck(work / "quiet", ATONE, vout),
+         buffer_deck(work / "common", ATONE, vout, CM_TEST)])
+    quiet, common = full_swing_figures(quiet), full_swing_figures(common)
+    core = core_output_terms(core_work, core_start)
+
+    output = quiet["output"]
+    gain = np.abs(output[:2] / quiet["source"][:2])
+    imd3 = np.abs(output[2:] / output[:2])
+
+    # each product against the input tone that it rides on, 15 and 25 MHz
+    converted = np.abs(common["output"][2:] - output[2:])
+    per_volt = converted / (CM_TEST * np.abs(quiet["source"][:2]))
+    referred = per_volt * core["common"] * np.abs(core["tones"]) / gain
+    fraction = referred / np.abs(core["im3"])
+
+    return {"imd3_dbc": float(20 * np.log10(max(imd3))),
+            "gain_db": float(20 * np.log10(gain[0])),
+            "idd_ma": 1e3 * quiet["idd"],
+            "cm_fraction": float(max(fraction)),
+            "core_cm_mv": 1e3 * core["common"],
+            "triode_v": min(quiet["triode_v"], common["triode_v"]),
+            "tail_v": min(quiet["tail_v"], common["tail_v"])}
 
 
 def bias_vref(work: pathlib.Path) -> float:

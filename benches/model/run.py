@@ -209,6 +209,17 @@ def main():
             show_complex(f"model_a2_{name}_{tag}", a2)
         show(f"model_buffer_{name}_dbc",
              db(abs(params[f"buffer_b3_{name}"])) + 2 * db(abs(reference["tones"][k])), 2)
+
+    # buffer alone at full swing, and its conversion of the core's common mode
+    check = output.buffer_check(work / "buffer_check", work / core.level_name(P_REF),
+                                core.OFF, reference["vout"])
+    show("model_buffer_imd3_dbc", check["imd3_dbc"], 2)
+    show("model_buffer_gain_db", check["gain_db"], 2)
+    show("model_buffer_idd_ma", check["idd_ma"], 3)
+    show("model_buffer_core_cm_mv", check["core_cm_mv"], 3)
+    show("model_buffer_cm_fraction", check["cm_fraction"], 3)
+    show("model_buffer_triode_v", check["triode_v"], 3)
+    show("model_buffer_tail_v", check["tail_v"], 3)
     for level in levels:
         show_complex(f"model_det_conv_{level_name(level)}",
                      model.at_level(params, "det_conv", level))
