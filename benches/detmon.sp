@@ -18,7 +18,7 @@ paua-mixer detector-monitor step at the TEST pin
 .param vlo=0
 .param a30={2*sqrt(2*50*1e-3*10**(-30/10))}
 .param a20={2*sqrt(2*50*1e-3*10**(-20/10))}
-Vamp amp 0 pwl(0 0 300n 0 302n {a30} 800n {a30} 802n {a20})
+Vamp amp 0 pwl(0 0 100n 0 102n {a30} 600n {a30} 602n {a20})
 Bstep rfstep 0 V = v(amp) * cos(2 * 3.14159265358979 * 900e6 * time)
 Rstep rfstep rfs 50
 Xrfbal rfs 0 rfp rfn balun_lattice rdiff=200 f0=905meg cpin=0.45p
@@ -33,10 +33,10 @@ Xreg vddd 0 sdo inj_l det_l bias_l tcr_monitor
 set noaskquit
 option method=gear reltol=1e-4 vntol=1n abstol=1p
 save v(test) @n.xdut.xdet.xmp.nsg13_hv_nmos[ids] @n.xdut.xdet.xmn.nsg13_hv_nmos[ids]
-tran 50p 1300n 0 100p
+tran 50p 1100n 0 100p
 write detmon.raw v(test)
-meas tran idp avg @n.xdut.xdet.xmp.nsg13_hv_nmos[ids] from=100n to=300n
-meas tran idn avg @n.xdut.xdet.xmn.nsg13_hv_nmos[ids] from=100n to=300n
+meas tran idp avg @n.xdut.xdet.xmp.nsg13_hv_nmos[ids] from=20n to=100n
+meas tran idn avg @n.xdut.xdet.xmn.nsg13_hv_nmos[ids] from=20n to=100n
 let det_idle_ua = (idp + idn) * 1e6
 echo "det_idle_ua = $&det_idle_ua"
 .endc

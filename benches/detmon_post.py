@@ -16,8 +16,8 @@ from paua.settle import final_value, window_mean  # noqa: E402
 # settling windows of the no-RF, -30 dBm and -20 dBm levels
 # The no-RF level holds from the operating point. Each tone level is read
 # from 200 ns after its step, once the detector's faster pole has gone.
-WINDOWS = {"none": (100e-9, 300e-9), "m30": (500e-9, 800e-9),
-           "m20": (1000e-9, 1300e-9)}
+WINDOWS = {"none": (20e-9, 100e-9), "m30": (300e-9, 600e-9),
+           "m20": (800e-9, 1100e-9)}
 
 
 def main():

@@ -21,7 +21,7 @@ Xdut vdda 0 vddd rfp rfn lop lon ifp ifn g0 g1 g2 g3 inj_l det_l bias_l test
 set noaskquit
 option method=gear reltol=1e-3 vntol=1n
 save v(ifp) v(ifn) v(lop) v(lon)
-tran 25p 120n 0 25p
+tran 25p 110n 0 25p
 write loleak.raw v(ifp) v(ifn) v(lop) v(lon)
 .endc
 .end

@@ -14,7 +14,7 @@ from paua.spectrum import db, resample, tone_amplitudes  # noqa: E402
 # 59 LO periods, a third of the 200 ns window that the figure was first
 # read over (design notes 4.8)
 PERIOD = 200e-9 / 3
-START = 50e-9
+START = 43.3e-9
 LO = 885e6
 
 
