@@ -7,38 +7,43 @@ paua-mixer datasheet
 
 paua-mixer converts a 900 MHz input to a 15 MHz IF with an 885 MHz LO. Four
 dual-gate cells, each an RF device under an LO device, form a doubly
-balanced core with rsil loads of 2.7 kohm. The RF devices (w=48u, l=0.45u)
+balanced core with rsil loads of 1.35 kohm. The RF devices (w=48u, l=0.45u)
 run near 12 uA/um averaged over an LO period. Their gate bias VREF comes
 from a replica fed by the sum of a constant-gm current and a
 specific-current reference (a beta multiplier with a MOS resistor), whose
 corner trends oppose, so the RF devices' density holds within about 12 %
-over the corners instead of moving 0.8 to 1.4 times. The LO devices are four
-times wider, and their gate bias VGLO comes from a replica on the same sum
-with an rppd drop, which keeps the RF drains 0.21 to 0.29 V above
-saturation at the LO peak. PMOS bleeds carry most of the core's DC: a fixed
-pair mirrors VBL, taken from the same reference as the RF devices, and a
-trim pair is driven by a common-mode loop that holds the outputs at VGLO.
-The loop is degenerated to cross unity near 2 to 4 MHz, so the outputs'
-common mode at the 10 MHz tone spacing is set by the loads and holds its
-phase within 6 degrees over the corners.
+over the corners. The LO devices are four times wider, and their gate bias
+VGLO comes from a replica on the same sum with an rppd drop, which keeps the
+RF drains 0.20 to 0.25 V above saturation at the LO peak. A 150 fF capacitor
+on each RF drain sets the drains' impedance at the sum frequency (1.81 GHz),
+where the RF devices' second-order products return. PMOS bleeds carry most
+of the core's DC: a fixed pair mirrors VBL, taken from the same reference as
+the RF devices, and a trim pair is driven by a common-mode loop that holds
+the outputs at 0.6 VDDA, set by a divider of like rppd resistors, so the
+bleeds keep 0.64 V of headroom at 1.6 V. The loop is degenerated to cross
+unity near 2 MHz with more than 86 degrees of phase margin.
 
 A square-law detector (an NMOS pair in strong inversion, MIM-coupled to the
 RF pins, with an rsil load) recovers the 10 MHz beat of the two tones. The
 injection amplifier couples DET in through a 6 pF MIM capacitor, adds lead
-through an rppd and MIM network, and drives VGRF, the common gate bias of
+through an rhigh and MIM network, and drives VGRF, the common gate bias of
 the four RF devices, with a gain set by the GAIN[3:0] code in steps near
-0.8 dB. Its feedback resistor is rsil and its series input resistor rhigh,
-so the path gain rises about 1.4 times from -20 to 85 C, as the core's need
-for injection does. The gate bias then follows the envelope, and the cross
-product cancels the third-order products at 5 and 35 MHz. PMOS source
-followers in their own wells drive the IF pins.
+0.8 dB. Its feedback resistor is rsil and its whole input resistance rhigh,
+so the path gain rises about 1.5 times from -20 to 85 C, as the core's need
+for injection does, and is lowest at ff, where the detector's conversion is
+highest. The gate bias then follows the envelope, and the cross product
+cancels the third-order products at 5 and 35 MHz. A common-source PMOS pair
+with split tails and its degeneration between them drives the IF pins, with
+its gain set by like rppd resistors and its bias by a constant-gm reference
+of its own.
 
 The core is drawn by layout/mix_core.tcl with the kit's Magic generators.
 Each RF and LO device is split in two halves, placed in one row in the
 mirrored order pa pb nb na na nb pb pa, so that the devices grouped by
 output, by LO phase and by RF phase share one centroid, which the script
 prints. The 14 load segments form one rsil array with a dummy at each end,
-and the RF gate network lies between the cells and the VGRF pin. Every row
+the drain capacitors sit in halves over each cell, and the RF gate network
+lies between the cells and the VGRF pin. Every row
 of the whole mixer is simulated with the core extracted for capacitance.
 
 .. image:: mix_core_layout.png
@@ -154,13 +159,13 @@ goes.
 4. Results
 ==========
 
-The figures below come from the CI run of commit 6eb15e0 on 25 Dec 2026
+The figures below come from the CI run of commit 720b107 on 25 Dec 2026
 (signoff run signoff/paua.toml on a clean clone). Every figure is a
 simulation of mix_core drawn by layout/mix_core.tcl and extracted for
 capacitance, with parallel fingers merged, and of the other blocks as
 schematics. signoff labels such a figure "schematic", because not every
 block is drawn. The two columns at -20 C are the project's crossing rows,
-each with the code trimmed at typical (code 6). lo_leak gives the range of
+each with the code trimmed at typical (code 9). lo_leak gives the range of
 its 10 fixed-seed mismatch samples at each corner. The rows model_error,
 model_sweep and balance_* are the model's.
 
@@ -174,10 +179,9 @@ specification's 8 dB of suppression.
 .. image:: corners.png
 
 The drawn core was also signed off alone (signoff run
-signoff/paua_core.toml in the same run, 6eb15e0): zero DRC errors, an LVS
-match, and a single-tone gain from 7.45 dB (ss_1v60_85C) to 12.10 dB
-(ff_2v00_85C). It covers 48,530 um2 and its wiring adds 1,989 fF (build of
-commit 1ede346, whose layout script is the one in this run).
+signoff/paua_core.toml in the same run, 720b107): zero DRC errors, an LVS
+match, and a single-tone gain from 8.34 dB (ss_1v60_85C) to 11.97 dB
+(ff_2v00_85C). It covers 39,842 um2 (signoff's area figure in the same run).
 
 The error-and-noise model (paua/model.py) takes every parameter from a run
 of one block in its real load, each with bias_cgm: the input network, the
@@ -187,7 +191,7 @@ the buffer, and the core's noise in both LO states (doc/design_notes.rst
 4.5). The parameter file names the block run of every value. At typical the
 model bench also runs the two-tone case of the whole mixer, which the model
 is compared with. The table below gives its figures in the CI run of commit
-2b13f4c.
+720b107.
 
 .. list-table::
    :header-rows: 1
@@ -197,37 +201,41 @@ is compared with. The table below gives its figures in the CI run of commit
      - Limit
      - Source
    * - Suppression at -25 dBm, tt_1v80_27C
-     - 11.90 dB
+     - 9.38 dB
      -
      - model
    * - Suppression at -25 dBm, tt_1v80_27C
-     - 13.57 dB
+     - 14.92 dB
      -
      - extracted core, other blocks schematic
    * - model_error
-     - 1.67 dB
+     - 5.53 dB
      - at most 2 dB
      - model against transistors
    * - Delivered over needed injection, 5 MHz product, tt_1v80_27C
-     - 1.062 at 12.4 deg (model), 0.976 at 12.1 deg (transistors)
+     - 1.164 at -15.8 deg (model), 1.125 at 0.3 deg (transistors)
      -
      - both
    * - Predicted suppression at ss_1v60_m20C, ss_1v60_85C, ff_2v00_85C
-     - 4.40, 5.07, 7.06 dB (two-tone case 4.55, 5.24, 7.00 dB)
+     - 9.80, 7.79, 4.27 dB (two-tone case 12.15, 7.08, 4.94 dB)
      -
      - model
    * - model_sweep, least from -35 to -15 dBm
-     - 4.40 to 8.60 dB over the corners
+     - 0.34 to 9.80 dB over the corners
      - at least 10 dB (stretch)
      - model
    * - Double-sideband noise figure, tt_1v80_27C
-     - 20.94 dB
+     - 21.32 dB
      -
      - model, from .noise of the core block
 
-At the slow corners the delivered injection is 0.43 to 0.47 of the need,
-so the trimmed code leaves 4.4 to 5.1 dB. The tables of the four tracking
-attempts are in doc/design_notes.rst 3.8 and 3.12.
+The model's 5 MHz need is turned by about 16 degrees against the
+transistors', while its 35 MHz product agrees within 4 % and 1.4 degrees.
+The model subtracts the buffer's IMD3, taken from a buffer-alone run, from
+the core run read at the buffer's outputs, and the common-source buffer's
+term is now about a third of the products, so that run's error reaches the
+need (doc/design_notes.rst 3.15). The tables of the five tracking attempts
+are in doc/design_notes.rst 3.8, 3.12 and 3.15.
 
 The model's suppression against input level at typical is shown below with
 the transistor sweep of make model-sweep. Both are of the third design
@@ -236,8 +244,8 @@ exported at tt_1v80_27C in signoff sim on that circuit), and neither was
 rerun on this design. There the model followed the transistors within 2 dB
 from -25 to -15 dBm, was 2.44 dB low at -30 dBm, and at -35 dBm the
 transistors' nominal point failed make floor, whose tight rerun gave
-2.65 dB above the model (doc/floor.txt). tests/cases/model/params_tt.json
-now holds the parameters of this design's typical run.
+2.65 dB above the model. tests/cases/model/params_tt.json holds the
+parameters of the fourth design's typical run, as the model's tests' input.
 
 .. image:: model_level.png
 
@@ -278,7 +286,7 @@ below gives.
 
 The IF spectra of the two-tone case at tt_1v80_27C, with injection off and
 on, are shown below. The plot was generated by tools/plot_twotone.py from
-the twotone raw file of the CI run of commit 6eb15e0 (extracted core), over
+the twotone raw file of the CI run of commit 720b107 (extracted core), over
 the settled windows of the post script.
 
 .. image:: twotone_tt.png
@@ -286,16 +294,16 @@ the settled windows of the post script.
 5. Limitations
 ==============
 
-Suppression with the code trimmed at typical misses its 8 dB at both slow
-corners (4.55 and 5.24 dB), at ff_2v00_85C (7.00 dB) and at ff, -20 C with
-high-R resistors (5.85 dB). Four attempts at tracking are recorded in
-doc/design_notes.rst 3.8 and 3.12, and the rows stand in signoff/pending
-with their best figures. At 1.6 V the PMOS bleeds' nonlinearity raises the
-core's need about 1.7 times, which neither the detector nor the path
-follows. The noise figure, an estimate from .noise, is 20.9 to 23.5 dB
-against the stretch limit of 14 dB. The model agrees with the transistors
-within 1.67 dB at -25 dBm at typical, but the core block's IMD3 with
-injection off lies 1.0 dB below the whole mixer's there, and on the third
-design the model missed the transistors by up to 2.65 dB below -25 dBm
-(doc/design_notes.rst 4.5). A figure of the
-whole mixer at -35 dBm needs the tight settings of make floor.
+Suppression with the code trimmed at typical misses its 8 dB at
+ss_1v60_85C (7.08 dB) and ff_2v00_85C (4.94 dB). Five attempts at tracking
+are recorded in doc/design_notes.rst 3.8, 3.12 and 3.15, and the row stands
+in signoff/pending. The core's own need now follows one temperature law,
+but the common-source buffer's IMD3 is about half of the need and follows
+its own corner law, and the detector's conversion goes as K Rd. The buffer's
+own IMD3 is not 15 dB below the core's, and its conversion of the outputs'
+10 MHz common mode is 0.12 to 0.22 of the need against 0.07. The model
+misses the transistors by 5.53 dB at -25 dBm at typical (model_error,
+pending). The noise figure, an estimate from .noise, is 21.0 to 23.7 dB
+against the stretch limit of 14 dB. The CI run takes 1752 s and
+132.6 CPU-minutes against 28 minutes and 130. A figure of the whole mixer
+at -35 dBm needs the tight settings of make floor.

@@ -173,6 +173,164 @@ carry less of the feedback at high codes, and the loop is slowest at the hot
 corners. The input impedance at 10 MHz fell from about 60 to 52 kohm, which
 loads the detector a little more.
 
+1.12 Common-source IF buffer
+----------------------------
+
+The specification names a common-source IF buffer, and the first four
+designs used PMOS source followers. The degenerated common-source trial of
+the fourth design (section 3.6) gave -48.6 dBc at ss_1v60_m20C, because its
+drain resistor drop followed the bias block's constant-gm current, which
+runs on rsil and is largest where rsil is lowest, and left the PMOS in
+triode at 1.6 V. The present buffer is a PMOS pair with split tails and its
+degeneration resistor between the sources, so that resistor carries no DC
+and the drain resistor drops only the gain times (I RS/2 + I/gm). Its tails
+and gate bias come from a constant-gm reference of its own on an rppd
+resistor, the same kind as the drain and degeneration resistors, so
+gm RS/2 stays within about 6 % over the corners and the gain is a ratio of
+like resistors. Its first cut (RL 3.22 kohm, RS 1.54 kohm) gave 6.6 to
+6.9 dB over the CI corners, and at ss_1v60_m20C the pair kept 0.51 V out of
+triode at the swing's peak. Its tightest point was
+ss_1v60_85C, with 0.15 V. VBN could not set the tails, because a VBN unit
+carries 13.8 to 27.8 uA over the corners and the drain DC followed it.
+
+The table gives the first cut's block run in the model bench (bias_cgm with
+the buffer, 27.3 mV per side per tone from 1.35 kohm, a 10 MHz common mode
+in a second run, 400 ns Hann window from 2 us, schematic, 25 Dec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Current (mA)
+     - Own IMD3 (dBc)
+     - Common-mode conversion, fraction of the need
+     - Margin out of triode (V)
+   * - tt_1v80_27C
+     - 6.73
+     - 0.672
+     - -71.67
+     - 0.125
+     - 0.518
+   * - ss_1v60_m20C
+     - 6.80
+     - 0.625
+     - -69.47
+     - 0.166
+     - 0.505
+   * - ss_1v60_85C
+     - 6.89
+     - 0.901
+     - -65.70
+     - 0.183
+     - 0.152
+   * - ff_2v00_85C
+     - 6.61
+     - 0.734
+     - -74.25
+     - 0.107
+     - 0.511
+
+Gain, current and the margin out of triode met the budget. The own IMD3
+missed the budget of 15 dB below the core (tests/test_blocks.py, listed as
+a miss in signoff/pending): the core alone gives -66.5 dBc at its outputs in
+its block bench at typical, so the buffer would need -81.5 dBc. A
+degenerated pair's IMD3 goes as I/gm times the gain times the output swing
+squared over the cube of the drain DC, and at 1.6 V and 85 C the drain DC is
+capped near 0.9 V, so about -75 dBc is the floor of this stage at this gain.
+The common-mode conversion misses 0.07 as well. It comes from the tails'
+output conductance near saturation and their drain capacitance: with ideal
+tails the conversion fell by about 12 dB at typical (scratch copy), and
+1.6 V leaves no room for cascoded tails. The input capacitance is 1.42 pF
+per side, mostly the Miller capacitance of the 1800 um pair, which needs
+that width for its low density at 1.6 V.
+
+In the core block run, whose IF is read at the buffer's outputs, the first
+cut (RL 3.22 kohm, RS 1.54 kohm, 6.8 dB) made the need 2.5 times that of the
+core with the followers at typical (0.488 and 0.605 mV) and 2.6 and 3.4
+times typical at ss_1v60_85C, because the core drives the buffer with
+36.5 mV per side per tone rather than the 27 mV that its block run assumed,
+and at ss, 1.6 V, 85 C its drain came within about 0.11 V of triode at the
+swing's peak. The table gives the need (5 and 35 MHz, mV) for the
+variants tried (core block run, schematic, 25 Dec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - tt_1v80_27C
+     - ss_1v60_85C
+   * - RL 3.22 kohm, RS 1.54 kohm (6.8 dB)
+     - 0.488, 0.605
+     - 1.261, 2.027
+   * - RL 3.22 kohm, RS 2.52 kohm
+     - 0.270, 0.351
+     - 0.774, 2.733
+   * - as above, tail headroom resistor 34 kohm
+     - 0.296, 0.371
+     - 1.056, 1.849
+   * - as above, tail headroom resistor 40 kohm
+     - not run
+     - 2.172, 4.271
+   * - RL 2.40 kohm, RS 1.88 kohm
+     - 0.377, 0.470
+     - 0.427, 0.588
+   * - RL 2.00 kohm, RS 1.57 kohm
+     - 0.478, 0.582
+     - 0.486, 0.585
+
+More degeneration lowered the need at typical but not at ss_1v60_85C, and
+more tail headroom made it worse there, so the pair's drain margin, not its
+gm or its tails, sets the buffer's IMD3 at that corner. The buffer keeps RS
+and RL in their ratio and runs its drains at about 0.72 V on 2.4 kohm, for
+about 3.5 dB of gain. The architecture allows less buffer gain where the
+stack does not close at 1.6 V, and the conversion gain keeps its margin
+(README section 1). The model bench's buffer run in the CI run of commit
+720b107 gives the final buffer's figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Current (mA)
+     - Own IMD3 (dBc)
+     - Common-mode conversion, fraction of the need
+     - Margin out of triode (V)
+     - Tail margin (V)
+   * - tt_1v80_27C
+     - 3.74
+     - 0.672
+     - -75.34
+     - 0.138
+     - 0.688
+     - 0.117
+   * - ss_1v60_m20C
+     - 3.80
+     - 0.625
+     - -73.72
+     - 0.196
+     - 0.657
+     - 0.069
+   * - ss_1v60_85C
+     - 3.97
+     - 0.901
+     - -74.84
+     - 0.215
+     - 0.360
+     - 0.049
+   * - ff_2v00_85C
+     - 3.66
+     - 0.734
+     - -78.12
+     - 0.120
+     - 0.703
+     - 0.151
+
+The margin out of triode now holds 0.36 V at the hot slow corner. The own
+IMD3 and the common-mode conversion still miss their budgets and stand in
+signoff/pending (buffer_imd3_margin, buffer_cm_conversion).
+
 2. Benches and tools
 ====================
 
@@ -1108,6 +1266,362 @@ is above 6 mA, where the constant-gm share of every block's bias is
 largest; the specification sets the current at typical only (4.80 mA). The
 level shifters were not run again, because tmux did not change.
 
+3.15 Tracking over corners, fifth attempt
+-----------------------------------------
+
+The fifth design makes the core's output side linear before the detector
+and path are matched. Every figure of this section comes from the core block
+run (tools/core.toml, the model bench's input and core runs alone, on the
+schematic, 25 Dec) unless it names another run. These runs were made with
+the fourth design's source followers as the core's load, so that they show
+the core alone. The same table with the common-source buffer follows at the
+end of the section. Needs are given at -25 dBm
+per tone on the 5 MHz and 35 MHz products, as magnitude in mV and angle in
+degrees, and the shared angle is half the difference of the two angles.
+
+Loads and bleeds
+~~~~~~~~~~~~~~~~
+
+The loads were halved to 1.35 kohm (six rsil segments of 64.3 um per
+side), so the core's swing halves and the common-source buffer takes up the
+gain. With the fourth design's bleeds the common-mode loop then ran out of
+range at ss, 1.6 V, -20 C: the loads took twice the DC, the fixed bleeds
+(0.6 mA) alone carried more than the RF devices left, and the trim bleeds
+were cut off with the outputs at 1.31 V (operating point of a scratch deck).
+The fixed bleeds were halved to 0.3 mA.
+
+The need then still rose with falling supply. A scratch copy held every
+bleed's drain at VGLO with an ideal source and copied its current into the
+output (never committed), and the table compares it with the real core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt_1v80_27C, real
+     - tt_1v80_27C, held
+     - ss_1v60_m20C, real
+     - ss_1v60_m20C, held
+   * - Outputs at VGLO, fixed bleeds halved
+     - 0.185, 0.198
+     - 0.175, 0.191
+     - 0.211, 0.213
+     - 0.142, 0.148
+   * - Outputs 85 mV below VGLO
+     - 0.193, 0.207
+     - 0.190, 0.204
+     - 0.165, 0.164
+     - not run
+   * - Outputs at 0.6 VDDA
+     - 0.186, 0.197
+     - 0.175, 0.190
+     - 0.161, 0.166
+     - 0.155, 0.162
+
+At 1.6 V the bleeds sat 0.44 V below VDDA with a saturation voltage of
+0.24 V, so the IF swing drove them along the knee of their output
+characteristic, and the real need at ss, 1.6 V, -20 C was 1.49 times the
+held one. An output common mode below VGLO gives them that headroom. An
+offset in the loop pair (sense device eight times wider, about 85 mV)
+brought ss, 1.6 V, 85 C from 1.59 to 1.27 times typical, but raised
+ff, 2.0 V, 85 C from 1.50 to 2.0 times, with the bleeds held as well (0.386
+and 0.469 mV held against 0.378 and 0.431 mV real), so there the LO devices
+had lost their margin. The LO devices' gate is VGLO, their threshold plus
+a fixed drop, so the drain voltage that keeps them saturated at the LO peak
+is nearly fixed (about 0.85 V with the IF swing), while VGLO itself is
+highest at ss and cold. A lower VGLO (7.9 kohm drop cut to 5.6 kohm) was
+tried as well and raised the need at typical to 0.345 mV, because the RF
+devices' density and drain margin fell with it.
+
+The loop now holds the outputs at 0.6 VDDA from a divider of five like rppd
+segments (0.96 V at 1.6 V, 1.08 V at 1.8 V, 1.20 V at 2.0 V). The bleeds then
+keep 0.64 V at 1.6 V and the LO devices gain margin at 2.0 V. The need with
+real bleeds is within 0.07 of the held one at every point run, as a complex
+ratio on both products (magnitude 1.04 and 1.02 at 0.8 and 0.7 degrees at
+ss_1v60_m20C, 1.01 and 0.97 at 1.2 and 1.4 degrees at ss_1v60_85C, 1.06 and
+1.04 at 1.3 and 1.7 degrees at tt_1v80_27C, the largest difference 0.067).
+
+Sum-frequency termination
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The angle that both products share was 7.2 degrees at typical with the
+outputs at 0.6 VDDA. A capacitor from each RF drain to VSSA lowers the
+drain impedance at 1.81 GHz, where the RF devices' second-order products
+return. The table gives the shared angle at tt_1v80_27C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF drain capacitor
+     - none
+     - 60 fF
+     - 100 fF
+     - 150 fF
+     - 300 fF
+   * - Shared angle (degrees)
+     - 8.2
+     - 8.1
+     - 4.6
+     - -0.1
+     - -22.0
+   * - Need, 5 and 35 MHz (mV)
+     - 0.193, 0.207
+     - 0.193, 0.207
+     - 0.187, 0.199
+     - 0.201, 0.216
+     - 0.282, 0.285
+
+The runs without capacitor and with 60, 100 and 150 fF had the outputs
+85 mV below VGLO, the 300 fF run had them at VGLO. 150 fF is kept.
+
+Need over the corners
+~~~~~~~~~~~~~~~~~~~~~
+
+With the outputs at 0.6 VDDA and 150 fF on each RF drain, the need at the
+four CI corners and both crossing rows is as follows. Magnitudes are
+relative to typical (0.192 and 0.203 mV), and angles are those of the need
+itself, so that their spread is its rotation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 5 MHz
+     - 35 MHz
+     - Shared angle (deg)
+   * - tt_1v80_27C
+     - 1.000 at -4.2
+     - 1.000 at -0.7
+     - -1.8
+   * - tt, 1.8 V, -20 C
+     - 0.766 at -5.5
+     - 0.739 at 0.8
+     - -3.1
+   * - ss_1v60_m20C
+     - 0.844 at -0.7
+     - 0.823 at -3.9
+     - 1.6
+   * - ff, 2.0 V, -20 C, high-R
+     - 0.745 at -7.2
+     - 0.734 at 1.6
+     - -4.4
+   * - ss_1v60_85C
+     - 1.354 at -1.0
+     - 1.320 at -5.8
+     - 2.4
+   * - ff_2v00_85C
+     - 1.234 at -3.4
+     - 1.271 at -5.1
+     - 0.9
+
+At 85 C the need holds within 5 % and 2.4 degrees across process and
+supply. At -20 C it holds within 7 % of the mean of the three points, but
+its angles spread 6.5 degrees on the 5 MHz product and 5.5 degrees on the
+35 MHz product, against 3. The need now follows one temperature law, about
+0.79 at -20 C, 1.0 at 27 C and 1.3 at 85 C, steeper than the 1.2 that the
+held copies of the fourth design gave at 85 C.
+
+Need with the common-source buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core block run reads the IF at the buffer's outputs, so with the
+common-source buffer of section 1.12 (3.5 dB, RL 2.4 kohm) its need holds
+the buffer's third-order term as well. The table gives it for the final
+design, relative to typical (0.377 and 0.470 mV), with the angles of the
+need itself (core block run, schematic, 25 Dec; the crossing points by make
+need).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 5 MHz
+     - 35 MHz
+   * - tt_1v80_27C
+     - 1.000 at -5.4
+     - 1.000 at -1.4
+   * - tt, 1.8 V, -20 C
+     - 0.980 at -6.8
+     - 0.998 at -0.9
+   * - ss_1v60_m20C
+     - 0.849 at -4.2
+     - 0.827 at -0.8
+   * - ff, 2.0 V, -20 C, high-R
+     - 1.279 at -8.1
+     - 1.361 at -1.3
+   * - ss_1v60_85C
+     - 1.134 at 8.8
+     - 1.251 at 4.4
+   * - ff_2v00_85C
+     - 1.079 at -4.2
+     - 1.121 at -2.3
+
+The buffer doubles the need at typical (0.377 against 0.192 mV on the
+5 MHz product), and its term follows a corner law of its own: the need no
+longer falls at -20 C (0.98 at typical process, 1.28 to 1.36 at ff with
+high-R resistors), and at ss_1v60_85C, where the buffer's drain is closest
+to triode, it turns the need by 13 degrees against ff_2v00_85C, past the
+rotation budget of 3 degrees.
+
+Detector and path
+~~~~~~~~~~~~~~~~~
+
+The detector's conversion goes as K Rd on an rsil load, so it is high at ff
+with high-R resistors and low at ss with low-R resistors: in the model
+bench's block runs (25 Dec, code 6) the beat at DET was 1.36 at
+ss_1v60_m20C, 1.20 at ss_1v60_85C, 1.98 at ff_2v00_85C and 2.23 at ff,
+-20 C, high-R (arbitrary units of the bench), 1.64 times from ss to ff at
+each temperature, while the need is nearly flat against process. The path
+took rppd for Ra and rhigh for Rb. With both rhigh, the input resistance
+falls 2300 ppm/K against the rsil feedback resistor and is low at ss, so
+the ratio of delivered to needed injection spread 2.1 times over
+ss_1v60_m20C, ss_1v60_85C, ff_2v00_85C and ff, -20 C, high-R instead of 2.8
+times (0.90 to 1.92 with rhigh, 0.83 to 2.29 with rppd, at code 6, model
+bench block runs with the followers as the core's load, 25 Dec). The lead zero
+then moves with rhigh's temperature coefficient, and the path phase at
+code 10 spreads -7.8 to -0.8 degrees over tt_1v80_27C, ss_1v60_85C and
+ff_2v00_85C (injpath block bench), which is past the 2 degrees of the
+budget. A conversion that does not go as K, for example a load referred to
+a MOS device on the specific-current reference, was not tried.
+
+The buffer's own term raised the need so far that the best code was 15,
+the top of the range, so the input resistance was cut from 58.5 to
+36.6 kohm (Ra 28.1 kohm with 249 fF, the same lead zero). A feedback
+resistor raised to 32.5 kohm instead gave the same gain but left the
+amplifier 55.4 to 58.9 degrees of margin. make trim then chose code 9
+(14.92 dB at tt_1v80_27C on the extracted core).
+
+Two-tone case
+~~~~~~~~~~~~~
+
+The CI run of commit 720b107 (extracted core, code 9) gave the suppression
+below, against 8 dB at every corner and crossing row and 12 dB at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Fourth design, code 6 (dB)
+     - Fifth design, code 9 (dB)
+   * - tt_1v80_27C
+     - 13.57
+     - 14.92
+   * - tt, 1.8 V, -20 C
+     - 10.12
+     - 13.07
+   * - ss_1v60_m20C
+     - 4.55
+     - 12.15
+   * - ss_1v60_85C
+     - 5.24
+     - 7.08
+   * - ff_2v00_85C
+     - 7.00
+     - 4.94
+   * - ff, 2.0 V, -20 C, high-R
+     - 5.85
+     - 13.15
+
+Both crossing rows and ss_1v60_m20C now meet 8 dB, and typical has risen to
+14.92 dB. ss_1v60_85C and ff_2v00_85C miss, so imd3_supp stays in
+signoff/pending with this fifth attempt recorded. At ff_2v00_85C the
+delivered injection is high (the model bench's ratio 1.60, 1.64 times from
+ss to ff in the detector's conversion alone), and at ss_1v60_85C the
+buffer's term turns the need. The next attempt has two named parts: a
+buffer whose own IMD3 is small against the core's at every corner, which
+needs a drain DC that 1.6 V does not give at this gain, or a lower gain
+with the core's loads raised again, and a detector whose conversion does
+not go as K, so that the delivered injection holds against process.
+
+Common-mode loop stability
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output common-mode loop is now a row (cm_pm). mix_core brings the loop
+amplifier's output (CMO) and the trim bleeds' gates (CMG) out as two ports,
+which paua_mixer joins, as inj_amp does with VGRF and VFB. benches/cmstab.sp
+runs mix_core, if_buf and bias_cgm with the RF and LO sources and breaks
+the loop between CMO and CMG with the same Tian probe as the stab bench, at
+the operating point and in both static LO states. In a static LO state the
+off cells draw 0.46 to 0.59 mA less per output than at rest, which at
+ss_1v60_m20C drove the loop out of range, so a DC servo through a 1 GH
+choke in the bench holds CMG at its rest value and the loop keeps its bias.
+The margin is 86.1 to 87.3 degrees at the CI corners (CI run of commit
+720b107), with the crossing near 2 MHz and the dominant pole at CMG.
+benches/block/core_cm.sp, whose transient figures section 3.12
+quotes, ran in no configuration and left the tree. The stab bench now takes
+its node sets from a VDDA ramp at the start of the run instead of fixed
+guesses, and signoff printed no note of a transient start in either CI run
+of the fifth design.
+
+Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model_error rose from 1.67 to 5.53 dB (model bench at tt_1v80_27C, CI run
+of commit 720b107). The model's ratio of delivered to needed injection is
+1.164 at -15.8 degrees on the 5 MHz product against the transistors' 1.125
+at 0.3 degrees, while the 35 MHz product agrees within 4 % and 1.4 degrees
+(0.979 at -8.6 against 0.940 at -10.0). The model takes the core's own
+products as the core run's products at the buffer's outputs less the
+buffer's IMD3 from a buffer-alone run, and adds the buffer back. The
+model's 5 MHz need is at -23.0 degrees, where the core block run, which
+reads the same outputs without the subtraction, gives -5.4 degrees, so the
+buffer-alone run's term on that product is the suspect: the buffer's term
+is now about a third of the products, and that run's drive (a 1.35 kohm
+source at a fixed common mode) is not the core's output. This was not
+located further, and model_error stands in signoff/pending with the planted
+fault aimed at it.
+
+3.16 Crossings on the fifth design
+----------------------------------
+
+The crossings of section 3.11 were run again on the fifth design with the
+trimmed code 9 and the extracted core (signoff sim of a scratch
+configuration with these corners, 25 Dec). The table gives each bench's
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.6 V, 85 C, high-R
+     - ff, 2.0 V, -20 C, low-R
+     - ff, 1.6 V, 85 C
+   * - Two-tone suppression (dB)
+     - 10.05
+     - 14.11
+     - 9.24
+   * - Two-tone gain (dB)
+     - 9.28
+     - 9.09
+     - 10.24
+   * - Detector step (dB)
+     - 20.00
+     - 19.98
+     - 20.01
+   * - Amplifier phase margin (degrees)
+     - 63.4
+     - 68.5
+     - 66.7
+   * - Common-mode loop phase margin (degrees)
+     - 86.7
+     - 87.4
+     - 86.3
+   * - Start-up (us)
+     - 2.90
+     - 3.95
+     - 2.85
+   * - Supply current (mA)
+     - 3.86
+     - 6.63
+     - 4.16
+
+Every crossing now meets 8 dB of suppression, where the fourth design gave
+6.00 and 6.14 dB at the two 1.6 V hot points. The supply current at ff,
+2.0 V, -20 C, low-R is above 6 mA, where the constant-gm share of every
+block's bias is largest; the specification sets the current at typical only
+(4.83 mA). The level shifters were not run again, because tmux did not
+change.
+
 4. Model and logic
 ==================
 
@@ -1398,3 +1912,80 @@ which grew from 200 to 600 ns for the slower common-mode loop (3.12). The
 per-bench times were not taken apart, because only the model bench's runs
 print their analysis time, so where the other 25 CPU-minutes went is not
 located yet.
+
+4.8 Shorter runs
+----------------
+
+The CI run of commit 37df4ad took 176 CPU-minutes, and three benches held
+most of it. Each was made shorter where the figure allowed it, and each
+shorter run was compared with the longer one on the same design.
+
+The detector-monitor run no longer loads the register through the Icarus
+model. A stand-in holds detector-monitor mode from the start (tcr_monitor
+in benches/lib/register.inc), so the operating point already holds the
+no-RF level, no event instance doubles the time points, and the run is
+1100 ns instead of 2600 ns, each level read over 300 ns from 200 ns after
+its step. The no-RF level is the mean of a window of the
+operating point, because the settling fit read its numerical noise as a
+second pole and failed (ratio 1.09 at ss_1v60_m20C). The serial load stays
+covered by the power-up runs and the register bench. The table compares
+the step of both decks on the same schematic design (signoff sim, 25 Dec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2600 ns with the register model (dB)
+     - 1300 ns from the operating point (dB)
+   * - tt_1v80_27C
+     - 19.60
+     - 19.99
+   * - ss_1v60_m20C
+     - 20.36
+     - 19.99
+
+The first deck's levels moved with what still settled after the register
+load, and the step from the operating point stays within 0.03 dB of 20 dB,
+the square law's, at every corner. The run was then cut from 1300 to
+1100 ns, and the CI run of commit 33652e9 (1300 ns) and a signoff sim of the
+1100 ns deck on the extracted core gave the same steps to 0.001 dB at all
+four corners (19.99, 19.99, 19.98 and 20.01 dB).
+
+The LO leakage is read over 59 LO periods (66.7 ns) instead of 177, in a
+120 ns run instead of 250 ns. Over the ten mismatch samples at tt_1v80_27C
+the worst sample gave -55.17 dB in the long run and -55.23 dB in the short
+one, and the user time fell from 5.5 to 2.8 minutes (schematic, signoff
+sim, 25 Dec). The window then opened at 43.3 ns in a 110 ns run, and the
+worst of the ten samples on the extracted core moved from -58.40 dB (CI run
+of commit 33652e9) to -58.38 dB (signoff sim, 174.7 s of user time).
+
+The two-tone deck spends its time on the local truncation error, not on
+its 25 ps step: at 40 ps it took 724 s of user time against 721 s at 25 ps
+for tt_1v80_27C and its -20 C crossing. With reltol 3e-5 instead of 1e-5 it
+took 369 s, and the suppression moved by 0.04 dB (3.28 against 3.24 dB at
+code 3, schematic, 25 Dec). make floor holds the committed deck to its run
+at half the step and a tenth of every tolerance.
+
+4.9 CI time of the fifth design
+-------------------------------
+
+.ci/run now prints the user CPU time of every finished child beside its
+wall time, from the shell's own times builtin. The CI run of commit 33652e9
+on a clean clone with an empty HOME took 1653 s and 130.9 CPU-minutes
+(27:33 and 7854 s of user time by /usr/bin/time), with the spec phase of
+paua at 1053 s. It failed only because the planted fault gain_pins_exchanged
+is aimed at model_error, which now fails without it, so signoff asked for
+the fault to be listed as pending. The detector-monitor run was then cut
+from 1300 to 1100 ns and the LO-leakage run from 120 to 110 ns (section
+4.8). The CI run of commit 720b107 took 1752 s and 132.6 CPU-minutes
+(29:12 and 7955 s of user time by /usr/bin/time), with the spec phase at
+1140 s and the faults at 371 s, and ended SIGNOFF OPEN for paua and SIGNOFF
+PASS for paua_core. Two runs of nearly the same benches thus differed by
+about 2.5 CPU-minutes, more than the two cuts saved, and both sit at or over
+the budget of 130 CPU-minutes and 28 minutes. The run folders' times of the
+first run (ten slots on 8 cores, so up to a fifth over CPU time) put the
+two-tone bench at 42.7 minutes, the model at 34.1, detector-monitor at 22.5,
+LO leakage at 21.9, noise at 13.0 and gain at 9.6. The next cut named is the
+noise bench's 600 ns conversion run, which the common-mode loop's 2 MHz
+crossing may now allow at 400 ns, and the two-tone reltol, which make floor
+must prove first.
