@@ -1963,8 +1963,14 @@ The two-tone deck spends its time on the local truncation error, not on
 its 25 ps step: at 40 ps it took 724 s of user time against 721 s at 25 ps
 for tt_1v80_27C and its -20 C crossing. With reltol 3e-5 instead of 1e-5 it
 took 369 s, and the suppression moved by 0.04 dB (3.28 against 3.24 dB at
-code 3, schematic, 25 Dec). make floor holds the committed deck to its run
-at half the step and a tenth of every tolerance.
+code 3, schematic, 25 Dec). make floor on commit 720b107 (doc/floor.txt)
+then ran the deck at half the step and a tenth of every tolerance at
+tt_1v80_27C. The row's figure, the worse product's suppression, was 14.91 dB
+nominal and 15.10 dB tight (0.19 dB). The 5 MHz product with injection on,
+at -79.2 dBc and 18.0 dB of suppression, moved by 1.21 dB (16.7 dB tight),
+where reltol 1e-5 had moved every figure at -25 dBm by at most 0.36 dB, so
+make floor now reports a miss. At -35 dBm the 35 MHz product with injection
+on, at -100 dBc, moved by 4.3 dB, as it had moved by 2.3 dB before.
 
 4.9 CI time of the fifth design
 -------------------------------
