@@ -217,32 +217,38 @@ class Match:
             return AMBIGUOUS
         return fits[0] if fits else None
 
-    def one_by_one(self):
+    def settle(self, step):
+        """Run step on every schematic passive not yet found, in order, until
+        a whole pass finds none. A device found during a pass is skipped
+        for the rest of it."""
         progress = True
         while progress:
-            progress = False
-            for wanted in self.schematic:
-                if wanted.name in self.found:
-                    continue
-                fits = [(item, self.binding(wanted, item)) for item in self.free]
-                fits = [(item, binding) for item, binding in fits if binding is not None]
-                if not fits or any(binding is AMBIGUOUS for _, binding in fits):
-                    continue
+            progress = any([step(wanted) for wanted in self.schematic
+                            if wanted.name not in self.found])
 
-                # candidates on named nets alone are interchangeable
-                exact = [(item, binding) for item, binding in fits if not binding]
-                if exact:
-                    item, binding = exact[0]
-                elif len(fits) == 1 and not self.rivals(wanted, fits[0][0]):
-                    item, binding = fits[0]
-                else:
-                    continue
-                for net, target in binding.items():
-                    self.bound[net] = target
-                    self.taken[target] = net
-                self.free.remove(item)
-                self.found[wanted.name] = [(wanted.name, item)]
-                progress = True
+    def one_by_one(self):
+        self.settle(self.single)
+
+    def single(self, wanted):
+        fits = [(item, self.binding(wanted, item)) for item in self.free]
+        fits = [(item, binding) for item, binding in fits if binding is not None]
+        if not fits or any(binding is AMBIGUOUS for _, binding in fits):
+            return False
+
+        # candidates on named nets alone are interchangeable
+        exact = [(item, binding) for item, binding in fits if not binding]
+        if exact:
+            item, binding = exact[0]
+        elif len(fits) == 1 and not self.rivals(wanted, fits[0][0]):
+            item, binding = fits[0]
+        else:
+            return False
+        for net, target in binding.items():
+            self.bound[net] = target
+            self.taken[target] = net
+        self.free.remove(item)
+        self.found[wanted.name] = [(wanted.name, item)]
+        return True
 
     def rivals(self, wanted, item):
         return any(other is not wanted and other.name not in self.found
@@ -250,18 +256,15 @@ class Match:
                    for other in self.schematic)
 
     def chains(self):
-        progress = True
-        while progress:
-            progress = False
-            for wanted in self.schematic:
-                if wanted.name in self.found:
-                    continue
-                for first in self.free:
-                    chain = self.chain(wanted, first)
-                    if chain:
-                        self.take(wanted, chain)
-                        progress = True
-                        break
+        self.settle(self.series)
+
+    def series(self, wanted):
+        for first in self.free:
+            chain = self.chain(wanted, first)
+            if chain:
+                self.take(wanted, chain)
+                return True
+        return False
 
     def take(self, wanted, parts):
         for item in parts:
