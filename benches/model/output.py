@@ -34,8 +34,8 @@ SOURCE = "rrf"
 
 BIAS_NETS = ("vref", "vglo", "vgrf")
 
-# standalone drive at full swing: 60 mV per side per tone at IFP and IFN
-# over a gain of 2.2, at the DC of the core's outputs
+# standalone drive, 27.3 mV per side per tone at the inputs, at the DC of the
+# core's outputs (full swing for the buffer's first cut of 6.8 dB)
 ATONE = 0.0273
 VOUT = 1.05
 
