@@ -86,7 +86,8 @@ The block has the following ports.
      - serial output, VDDD level
    * - TEST
      - analog out
-     - open, DET or VREF by mode, into 1 Mohm and 10 pF
+     - open, DET or VREF by mode; DET into 1 Mohm and 10 pF, VREF into a
+       high-impedance probe only (section 3)
 
 3. Modes and serial format
 ==========================
@@ -118,6 +119,11 @@ VDDD is absent.
      - bias-monitor
      - on
      - VREF
+
+In bias-monitor mode VREF is read through the bias filter's 100 kohm
+resistor and the mux switch, so only a high-impedance probe reads it
+accurately. A 1 Mohm load reads it low and pulls VREF, and with it VGRF,
+down.
 
 The code is shifted in MSB first, with SDI sampled on the rising edge of SCK,
 and loaded into the mode register on the rising edge of SLD. SLD is a strobe
@@ -295,11 +301,13 @@ the settled windows of the post script.
 ==============
 
 Suppression with the code trimmed at typical misses its 8 dB at
-ss_1v60_85C (7.08 dB) and ff_2v00_85C (4.94 dB). Five attempts at tracking
-are recorded in doc/design_notes.rst 3.8, 3.12 and 3.15, and the row stands
-in signoff/pending. The core's own need now follows one temperature law,
-but the common-source buffer's IMD3 is about half of the need and follows
-its own corner law, and the detector's conversion goes as K Rd. The buffer's
+ss_1v60_85C (7.08 dB) and ff_2v00_85C (4.94 dB), and the crossing of fast
+transistors at 2.0 V and 85 C with low-R passives fails 8 dB as well. Five
+attempts at tracking are recorded in doc/design_notes.rst 3.8, 3.12 and
+3.15, and the row stands in signoff/pending. The core's own need now
+follows one temperature law, but the common-source buffer's IMD3 is about
+half of the need and follows its own corner law, and the detector's
+conversion goes as K Rd. The buffer's
 own IMD3 is not 15 dB below the core's, and its conversion of the outputs'
 10 MHz common mode is 0.12 to 0.22 of the need against 0.07. The model
 misses the transistors by 5.53 dB at -25 dBm at typical (model_error,

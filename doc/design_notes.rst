@@ -1615,12 +1615,12 @@ figure.
      - 6.63
      - 4.16
 
-Every crossing now meets 8 dB of suppression, where the fourth design gave
-6.00 and 6.14 dB at the two 1.6 V hot points. The supply current at ff,
-2.0 V, -20 C, low-R is above 6 mA, where the constant-gm share of every
-block's bias is largest; the specification sets the current at typical only
-(4.83 mA). The level shifters were not run again, because tmux did not
-change.
+Each of the three crossings run now meets 8 dB of suppression, where the
+fourth design gave 6.00 and 6.14 dB at the two 1.6 V hot points. The supply
+current at ff, 2.0 V, -20 C, low-R is above 6 mA, where the constant-gm
+share of every block's bias is largest; the specification sets the current
+at typical only (4.83 mA). The level shifters were not run again, because
+tmux did not change.
 
 4. Model and logic
 ==================

@@ -448,3 +448,9 @@ is named.
        150 fF on each RF drain for the sum-frequency termination.
      - The core block run's need table and the held-bleed copy (design
        notes 3.15, make need).
+   * - R37
+     - A 1 Mohm load on TEST reads VREF low through its 100 kohm filter;
+       the fast, 2.0 V, 85 C, low-R crossing fails 8 dB. Neither was stated.
+     - low
+     - Both stated in datasheet and README.
+     - imd3_supp in signoff/pending.

@@ -74,7 +74,9 @@ specification names, and takes the path's whole input resistance in rhigh.
 Suppression with the code trimmed at typical (code 9) now meets 8 dB at
 ss_1v60_m20C and at both cold crossing rows, and misses it at ss_1v60_85C
 and ff_2v00_85C, where the buffer's own IMD3 and the detector's K Rd
-conversion follow corner laws of their own (doc/design_notes.rst 3.15).
+conversion follow corner laws of their own (doc/design_notes.rst 3.15). The
+crossing of fast transistors at 2.0 V and 85 C with low-R passives fails
+8 dB as well.
 
 The error-and-noise model (paua/model.py) takes every parameter from runs
 of single blocks in their loads (benches/model), and the model bench
