@@ -307,11 +307,11 @@ attempts at tracking are recorded in doc/design_notes.rst 3.8, 3.12 and
 3.15, and the row stands in signoff/pending. The core's own need now
 follows one temperature law, but the common-source buffer's IMD3 is about
 half of the need and follows its own corner law, and the detector's
-conversion goes as K Rd. The buffer's
-own IMD3 is not 15 dB below the core's, and its conversion of the outputs'
-10 MHz common mode is 0.12 to 0.22 of the need against 0.07. The model
-misses the transistors by 5.53 dB at -25 dBm at typical (model_error,
-pending). The noise figure, an estimate from .noise, is 21.0 to 23.7 dB
-against the stretch limit of 14 dB. The CI run takes 1752 s and
-132.6 CPU-minutes against 28 minutes and 130. A figure of the whole mixer
-at -35 dBm needs the tight settings of make floor.
+conversion goes as K Rd. The buffer's own IMD3 is not 15 dB below the
+core's, and its conversion of the outputs' 10 MHz common mode is 0.12 to
+0.22 of the need against 0.07. The model misses the transistors by 5.53 dB
+at -25 dBm at typical (model_error, pending). The noise figure, an
+estimate from .noise, is 21.0 to 23.7 dB against the stretch limit of
+14 dB. The CI run takes 1752 s and 132.6 CPU-minutes against 28 minutes and
+130. A figure of the whole mixer at -35 dBm needs the tight settings of make
+floor.
